@@ -1,0 +1,43 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELLS := cdac rstring bias preamp latch phases
+
+.PHONY: all cells logic convert test clean
+all: cells logic
+
+# SCHEMATICS
+cells: $(CELLS:%=build/cells/%.spice)
+
+# The sheets are committed and rewritten only on request. A fresh clone gives files arbitrary
+# times, so a rule from cells/src to cells/*.sch would let make rewrite them on its own.
+.PHONY: schematics
+schematics:
+	for cell in $(CELLS); do tclsh cells/src/sheet.tcl cells/src/$$cell.tcl cells/$$cell.sch || exit 1; done
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
+	@test -s $@
+
+# REGISTER
+logic: build/cells/sar_logic.spice
+
+build/logic/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
+	@mkdir -p build/logic
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+
+build/cells/sar_logic.spice: build/logic/sar_logic.v scripts/gate_spice.tcl
+	@mkdir -p build/cells
+	tclsh scripts/gate_spice.tcl build/logic/sar_logic.v $(CELL_SPICE) $@
+
+# MAIN JOB
+convert: all
+	signoff sim signoff/datsplice.toml convert --corner tt
+
+test: all
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

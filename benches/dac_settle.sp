@@ -1,0 +1,132 @@
+* dac_settle: top-plate settling after every bit and tap step
+
+* SUPPLIES AND REFERENCES
+vsupply supply 0 {vdd}
+rsupply supply vdda 1
+vlogic logic_supply 0 {vddd}
+rlogic logic_supply vddd 1
+vreference reference_source 0 {vref}
+rreference reference_source vref 50
+vcommon common_source 0 {vcm}
+rcommon common_source vcm 200
+vinput input_source 0 0.6
+rinput input_source vin 1k
+
+* CLOCK AND TRACK FLAG
+* Rising clock edges at 10 + 40k ns. trk comes from a kit flip-flop on the same clock and is
+* high for the one clock from 10 to 50 ns, so conversion runs from 50 ns to the end.
+vclock clock_source 0 pulse(0 {vddd} 10n 200p 200p 19.8n 40n)
+rclock clock_source clk 50
+vnext next_source 0 pwl(0 {vddd} 30n {vddd} 30.2n 0)
+rnext next_source next 1k
+vclear clear_source 0 pwl(0 0 5n 0 5.2n {vddd})
+rclear clear_source clear 1k
+xflag clk next clear 0 0 vddd vddd trk sky130_fd_sc_hd__dfrtp_1
+
+* REGISTER OUTPUTS
+* Trial pattern 1000 with tap 0 from the start of track, then one step at every second
+* rising edge from 90 ns, each 0.3 ns after its edge.
+vb6 b6_in 0 pwl(0 {vddd} 90.3n {vddd} 90.5n 0 170.3n 0 170.5n {vddd})
+vb5 b5_in 0 pwl(0 0 250.3n 0 250.5n {vddd} 330.3n {vddd} 330.5n 0)
+vb4 b4_in 0 pwl(0 0 410.3n 0 410.5n {vddd} 490.3n {vddd} 490.5n 0)
+vb3 b3_in 0 pwl(0 0 570.3n 0 570.5n {vddd} 650.3n {vddd} 650.5n 0)
+vsel0 sel0_in 0 pwl(0 {vddd} 730.3n {vddd} 730.5n 0 810.3n 0 810.5n {vddd} 890.3n {vddd} 890.5n 0)
+vsel1 sel1_in 0 0
+vsel2 sel2_in 0 0
+vsel3 sel3_in 0 pwl(0 0 970.3n 0 970.5n {vddd})
+vsel4 sel4_in 0 pwl(0 0 890.3n 0 890.5n {vddd} 970.3n {vddd} 970.5n 0)
+vsel5 sel5_in 0 0
+vsel6 sel6_in 0 0
+vsel7 sel7_in 0 pwl(0 0 730.3n 0 730.5n {vddd} 810.3n {vddd} 810.5n 0)
+
+xdrive6 b6_in 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
+xdrive5 b5_in 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
+xdrive4 b4_in 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
+xdrive3 b3_in 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+xselect0 sel0_in 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
+xselect1 sel1_in 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
+xselect2 sel2_in 0 0 vddd vddd sel2 sky130_fd_sc_hd__buf_2
+xselect3 sel3_in 0 0 vddd vddd sel3 sky130_fd_sc_hd__buf_2
+xselect4 sel4_in 0 0 vddd vddd sel4 sky130_fd_sc_hd__buf_2
+xselect5 sel5_in 0 0 vddd vddd sel5 sky130_fd_sc_hd__buf_2
+xselect6 sel6_in 0 0 vddd vddd sel6 sky130_fd_sc_hd__buf_2
+xselect7 sel7_in 0 0 vddd vddd sel7 sky130_fd_sc_hd__buf_2
+
+* DAC, STRING, PHASES AND PREAMP LOAD
+* The latch is left off the preamp outputs so that its kickback does not mix into the figure.
+xphases clk trk rst_top smp smp_b cnv lclk vdda 0 phases
+xdac top vin vref vcm bt b6 b5 b4 b3 rst_top smp smp_b cnv vdda 0 cdac
+xstring vref 0 bt sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cnv vdda rstring
+xpreamp top vcm outp outn vbp vdda 0 preamp
+xbias vbp vdda 0 bias
+
+* WIRE ESTIMATES
+ctop top 0 6f
+cbt bt 0 4f
+cbottom6 xdac.bottom6 0 2f
+cbottom5 xdac.bottom5 0 2f
+cbottom4 xdac.bottom4 0 2f
+cbottom3 xdac.bottom3 0 2f
+cb6 b6 0 2f
+cb5 b5 0 2f
+cb4 b4 0 2f
+cb3 b3 0 2f
+csel0 sel0 0 2f
+csel1 sel1 0 2f
+csel2 sel2 0 2f
+csel3 sel3 0 2f
+csel4 sel4 0 2f
+csel5 sel5 0 2f
+csel6 sel6 0 2f
+csel7 sel7 0 2f
+crst rst_top 0 2f
+csmp smp 0 2f
+csmpb smp_b 0 2f
+ccnv cnv 0 2f
+ctrk trk 0 2f
+clclk lclk 0 2f
+
+.options reltol=1e-4
+
+.control
+set num_threads=1
+save v(top) v(b6) v(b5) v(b4) v(b3) v(sel0) v(sel3) v(sel4) v(sel7) v(vddd)
+tran 20p 1050n 0 100p
+
+* STEP INSTANTS
+let half = v(vddd)[0]/2
+meas tran cross1 when v(b6)=$&half fall=1
+meas tran cross2 when v(b6)=$&half rise=1
+meas tran cross3 when v(b5)=$&half rise=1
+meas tran cross4 when v(b5)=$&half fall=1
+meas tran cross5 when v(b4)=$&half rise=1
+meas tran cross6 when v(b4)=$&half fall=1
+meas tran cross7 when v(b3)=$&half rise=1
+meas tran cross8 when v(b3)=$&half fall=1
+meas tran cross9 when v(sel7)=$&half rise=1
+meas tran cross10 when v(sel0)=$&half rise=1 from=800n
+meas tran cross11 when v(sel4)=$&half rise=1
+meas tran cross12 when v(sel3)=$&half rise=1
+
+* ERROR 16 NS AFTER EACH STEP
+* The settled value is taken 76 ns after the step, just before the next one.
+let error = vector(13) * 0
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+  let early = cross$step + 16n
+  let late = cross$step + 76n
+  meas tran top_early find v(top) at=$&early
+  meas tran top_late find v(top) at=$&late
+  let error[$step] = abs(top_early - top_late) * 1000
+end
+
+let error_b6_mv = (error[1] + error[2] + abs(error[1] - error[2])) / 2
+let error_b5_mv = (error[3] + error[4] + abs(error[3] - error[4])) / 2
+let error_b4_mv = (error[5] + error[6] + abs(error[5] - error[6])) / 2
+let error_b3_mv = (error[7] + error[8] + abs(error[7] - error[8])) / 2
+let tap_first = (error[9] + error[10] + abs(error[9] - error[10])) / 2
+let tap_second = (error[11] + error[12] + abs(error[11] - error[12])) / 2
+let error_tap_mv = (tap_first + tap_second + abs(tap_first - tap_second)) / 2
+let error_mv = vecmax(error)
+print error_b6_mv error_b5_mv error_b4_mv error_b3_mv error_tap_mv error_mv
+.endc
+.end

@@ -1,0 +1,130 @@
+* track: sampled input after full-scale input steps
+
+* SUPPLIES AND REFERENCES
+vsupply supply 0 {vdd}
+rsupply supply vdda 1
+vlogic logic_supply 0 {vddd}
+rlogic logic_supply vddd 1
+vreference reference_source 0 {vref}
+rreference reference_source vref 50
+vcommon common_source 0 {vcm}
+rcommon common_source vcm 200
+
+* CLOCK AND TRACK FLAG
+* Rising clock edges at 10 + 40k ns. trk comes from a kit flip-flop on the same clock and
+* is high for one clock from 10, 90 and 170 ns, and for four clocks from 250 ns.
+vclock clock_source 0 pulse(0 {vddd} 10n 200p 200p 19.8n 40n)
+rclock clock_source clk 50
+vnext next_source 0 pwl(0 {vddd} 30n {vddd} 30.2n 0 70n 0 70.2n {vddd} 110n {vddd} 110.2n 0
++ 150n 0 150.2n {vddd} 190n {vddd} 190.2n 0 230n 0 230.2n {vddd} 390n {vddd} 390.2n 0)
+rnext next_source next 1k
+vclear clear_source 0 pwl(0 0 5n 0 5.2n {vddd})
+rclear clear_source clear 1k
+xflag clk next clear 0 0 vddd vddd trk sky130_fd_sc_hd__dfrtp_1
+
+* INPUT
+* Full-scale steps at the edges that start the second and third track phases, then 20 mV
+* steps at 0, 0.6 V and 1.2 V in the long fourth phase for the time constants.
+vinput input_source 0 pwl(0 0 90n 0 91n 1.2 170n 1.2 171n 0
++ 280n 0 281n 0.02 300n 0.02 301n 0.58 330n 0.58 331n 0.6
++ 350n 0.6 351n 1.18 380n 1.18 381n 1.2)
+rinput input_source vin 1k
+
+* REGISTER OUTPUTS
+* MSB trial pattern 1000 with tap 0, held as in track.
+vhigh high 0 {vddd}
+xdrive6 high 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
+xdrive5 0 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
+xdrive4 0 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
+xdrive3 0 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+xselect0 high 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
+xselect1 0 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
+xselect2 0 0 0 vddd vddd sel2 sky130_fd_sc_hd__buf_2
+xselect3 0 0 0 vddd vddd sel3 sky130_fd_sc_hd__buf_2
+xselect4 0 0 0 vddd vddd sel4 sky130_fd_sc_hd__buf_2
+xselect5 0 0 0 vddd vddd sel5 sky130_fd_sc_hd__buf_2
+xselect6 0 0 0 vddd vddd sel6 sky130_fd_sc_hd__buf_2
+xselect7 0 0 0 vddd vddd sel7 sky130_fd_sc_hd__buf_2
+
+* DAC, STRING, PHASES AND PREAMP LOAD
+* The latch is left off the preamp outputs so that its kickback does not mix into the figure.
+xphases clk trk rst_top smp smp_b cnv lclk vdda 0 phases
+xdac top vin vref vcm bt b6 b5 b4 b3 rst_top smp smp_b cnv vdda 0 cdac
+xstring vref 0 bt sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cnv vdda rstring
+xpreamp top vcm outp outn vbp vdda 0 preamp
+xbias vbp vdda 0 bias
+
+* WIRE ESTIMATES
+ctop top 0 6f
+cbt bt 0 4f
+cbottom6 xdac.bottom6 0 2f
+cbottom5 xdac.bottom5 0 2f
+cbottom4 xdac.bottom4 0 2f
+cbottom3 xdac.bottom3 0 2f
+cvin vin 0 2f
+crst rst_top 0 2f
+csmp smp 0 2f
+csmpb smp_b 0 2f
+ccnv cnv 0 2f
+ctrk trk 0 2f
+clclk lclk 0 2f
+
+.options reltol=1e-4
+
+.control
+set num_threads=1
+save v(supply) v(input_source) v(top) v(common_source) v(rst_top) v(bt) v(xdac.bottom6) v(xdac.bottom5) v(xdac.bottom4) v(xdac.bottom3)
+tran 20p 420n 0 100p
+
+* SAMPLED VALUES
+* Plates are read 0.5 ns before rst_top crosses half supply. During the edge the reset gate's
+* own feedthrough moves them by about 1 mV, the same for every input, and reading early can
+* only overstate the tracking error.
+let half = v(supply)[0] / 2
+meas tran edge_rise when v(rst_top)=$&half fall=1 from=125n
+meas tran edge_fall when v(rst_top)=$&half fall=1 from=205n
+let sample_rise = edge_rise - 0.5n
+let sample_fall = edge_fall - 0.5n
+let plate_error_mv = 0
+let top_error_mv = 0
+foreach instant sample_rise sample_fall
+  let moment = $instant
+  meas tran final find v(input_source) at=$&moment
+  meas tran common find v(common_source) at=$&moment
+  meas tran top_sampled find v(top) at=$&moment
+  let deviation = abs(top_sampled - common) * 1000
+  let top_error_mv = (top_error_mv + deviation + abs(top_error_mv - deviation)) / 2
+  foreach plate xdac.bottom6 xdac.bottom5 xdac.bottom4 xdac.bottom3 bt
+    meas tran sampled find v($plate) at=$&moment
+    let deviation = abs(sampled - final) * 1000
+    let plate_error_mv = (plate_error_mv + deviation + abs(plate_error_mv - deviation)) / 2
+  end
+end
+
+* The top plate counts too. A slow reset switch leaves the bottom plates on vin while the
+* top plate is still far from vcm, and the sampled charge is wrong.
+let error_mv = (plate_error_mv + top_error_mv + abs(plate_error_mv - top_error_mv)) / 2
+
+* TIME CONSTANTS
+* The tail of a small step from 90 % to 99 % spans ln(10) time constants.
+let tau_0_ns = 0
+let tau_mid_ns = 0
+let tau_top_ns = 0
+foreach plate xdac.bottom6 xdac.bottom5 xdac.bottom4 xdac.bottom3 bt
+  meas tran low90 when v($plate)=0.018 rise=1 from=280n
+  meas tran low99 when v($plate)=0.0198 rise=1 from=280n
+  meas tran mid90 when v($plate)=0.598 rise=1 from=330n
+  meas tran mid99 when v($plate)=0.5998 rise=1 from=330n
+  meas tran high90 when v($plate)=1.198 rise=1 from=380n
+  meas tran high99 when v($plate)=1.1998 rise=1 from=380n
+  let tau = (low99 - low90) / ln(10) * 1e9
+  let tau_0_ns = (tau_0_ns + tau + abs(tau_0_ns - tau)) / 2
+  let tau = (mid99 - mid90) / ln(10) * 1e9
+  let tau_mid_ns = (tau_mid_ns + tau + abs(tau_mid_ns - tau)) / 2
+  let tau = (high99 - high90) / ln(10) * 1e9
+  let tau_top_ns = (tau_top_ns + tau + abs(tau_top_ns - tau)) / 2
+end
+
+print error_mv plate_error_mv top_error_mv tau_0_ns tau_mid_ns tau_top_ns
+.endc
+.end
