@@ -25,6 +25,12 @@ cw_vbp vbp vss 2f
 cw_outp outp vss 2f
 cw_outn outn vss 2f
 cw_cmp cmp vss 2f
+* bottom plates inside the DAC, 20 um each along the switch row; ngspice joins xdac.bottomN to
+* the cell's own net, and these leave once the DAC is drawn and extracted
+cw_bottom6 xdac.bottom6 vss 2f
+cw_bottom5 xdac.bottom5 vss 2f
+cw_bottom4 xdac.bottom4 vss 2f
+cw_bottom3 xdac.bottom3 vss 2f
 * bit lines, 20 um from the register to the DAC drivers
 cw_b6 b6 vss 2f
 cw_b5 b5 vss 2f
