@@ -31,14 +31,14 @@ First review
        smp.
      - The convert bench prints the lowest and highest top-plate voltage between each sampling
        instant and the next track phase at every corner, held by the project's rows top_low
-       (at least -0.1 V) and top_high (at most vdda + 0.1 V). RESULT_TOP
+       (at least -0.1 V) and top_high (at most vdda + 0.1 V). In the CI run of commit 21fe94a the range was 0.036 to 1.277 V at tt, 0.026 to 1.298 V at ss and 0.053 to 1.221 V at ff. A copy with the trial loaded at the end of track has not been run yet.
    * - The comparator deck voided its run on a wrong decision, so the planted StrongARM fault
        could never be caught, and a trim search would void its own runs.
      - serious
      - A wrong or missing decision prints resolve_ns = 20, the whole evaluation window. The raw
        measures are listed in the bench's may_fail.
      - The planted fault (one inner precharge device left out of the StrongARM) is run by
-       ``signoff run`` against spec:comparator. RESULT_FAULT
+       ``signoff run`` against spec:comparator. In the CI run of commit 21fe94a the faulty copy gave 20 ns at tt, ss and ff, and the clean circuit resolved in 0.54 to 2.11 ns.
    * - With CORNERS = slow fast the stock flow stops at floorplan on sky130hd, because the
        platform sets no SLOW_LIB_FILES or FAST_LIB_FILES. The kit's Liberty also shows
        temperature inversion, so a single slow and a single fast file miss a worst case.
@@ -52,7 +52,7 @@ First review
      - serious
      - A model sample aims under 20 s in one ngspice process, one vvp call serves all bisections,
        and convert and agree get 60 minutes each.
-     - RESULT_TIME
+     - The CI run of commit 21fe94a took 777 s to build and sign off on 8 cores. The convert bench took 626 s single-threaded at tt, 716 s at ss and 685 s at ff, and one comparator run took 4.1 s. The model and agree benches are not built yet, so their times are not known.
    * - The convert bench ran 5.2 us, so the 16th code and its valid pulse fell after the run.
      - minor
      - The bench runs 5.4 us. Fewer than 16 codes read prints code_error_lsb = 128.
@@ -64,17 +64,17 @@ First review
      - cnv rises at least 0.2 ns after both smp and smp_b. The gaps are measured at every corner,
        ff (1.98 V, 85 C) being the fastest.
      - The phases bench prints both gaps, held by the project's rows phase_end_gap and
-       phase_convert_gap. RESULT_PHASES
+       phase_convert_gap. In the CI run of commit 21fe94a the shortest gaps were 0.421 ns and 0.264 ns, both at ff. A crossing run at ff with 0 C gave shorter ones, 0.397 ns and 0.240 ns, because the long delay inverters run faster cold at 1.98 V. That case is recorded in the design notes.
    * - The register was budgeted at 25 uW, but its clock pins alone take 23 to 32 uW at 25 MHz.
      - minor
      - The register budget is 40 uW and the convert bench prints vddd power on its own.
-     - RESULT_POWER
+     - The convert bench in the CI run of commit 21fe94a gave 60.1 uW at tt, of which 17.3 uW came from vddd.
    * - Settling was sized on typical values (unit capacitor, string resistance, lvt bins).
      - minor
      - Every time constant is sized at ss with cap high and res high, and the lvt length and width
        limits are kept.
      - The dac_settle bench prints each step's error beside the worst at every corner.
-       RESULT_SETTLE
+       The worst error in the CI run of commit 21fe94a was 0.115 mV, for b6 at ss.
 
 Second review
 -------------
@@ -93,7 +93,7 @@ Second review
      - serious
      - settle_us fails unless the final tail current lies in a stated band about its 10 uA design
        value. The bench also ramps the supply in 1 ms and reports the worse of the two ramps.
-     - The startup bench at every corner. RESULT_STARTUP
+     - The startup bench at every corner. The band is 5 to 20 uA. In the CI run of commit 21fe94a the final tail current was 10.07, 7.84 and 13.97 uA at tt, ss and ff, and the worse ramp settled in 0.097 us at ss. A copy of the bias without its start-up branch stayed dead and printed 100 at tt and ss. That copy ran in a scratch configuration outside the project.
    * - Bit weights taken as raw top-plate steps include the top plate's nonlinear capacitance,
        which cancels at the real thresholds, so the model's DNL at code 64 reads about 0.5 LSB
        wrong.
@@ -106,4 +106,4 @@ Second review
      - serious
      - The track deck measures the sampling time constant against vin, and the model will apply
        that input-dependent lag to its sine.
-     - RESULT_TAU The model part is not built yet and stands in the model's pending entry.
+     - The track deck prints the sampling time constant at vin = 0, 0.6 and 1.2 V: 2.89, 2.97 and 3.12 ns at ss in the CI run of commit 21fe94a. The gates are weakest near 0.85 V (30.5 kOhm at ss), which none of those three inputs reaches yet. The model part is not built yet and stands in the model's pending entry.

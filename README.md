@@ -29,7 +29,40 @@ sampled, so the nonlinear capacitance on the top plate does not bend the transfe
 Every figure below comes from the schematic (transistor level, with junction areas and the estimated
 wire loads of `netlist/datsplice.spice`). No layout is drawn yet, and the model does not exist yet.
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/datsplice.toml` inside `.ci/run`, on a clean clone of
+commit 21fe94a. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high)
+and ff (1.98 V, 85 C, resistors and capacitors low).
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 0.94 | 2.11 | 0.54 | met |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.046 | 0.115 | 0.007 | met |
+| sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.0004 | 0.580 | 0.001 | met |
+| largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | met |
+| power from vdda, vddd and vref (uW) | at most 150, tt | 60.1 | 46.4 | 86.3 | met |
+| of which vddd, the register (uW) | | 17.3 | 13.4 | 24.3 | |
+| bias start-up after the supply ramp (us) | at most 2 | 0 | 0.097 | 0 | met |
+| final preamplifier tail current (uA) | 5 to 20 | 10.07 | 7.84 | 13.97 | met |
+| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.036 | 0.026 | 0.053 | met |
+| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.277 | 1.298 | 1.221 | met |
+| rst_top to smp at the end of track (ns) | at least 0.3 | 0.550 | 0.823 | 0.421 | met |
+| smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.328 | 0.451 | 0.264 | met |
+| DNL yield, 40 samples at ss (model) | at least 0.95 | | | | not built |
+| model against transistor codes (LSB) | at most 1 | | | | not built |
+| SNDR, near-Nyquist sine (model, stretch) | at least 41 dB | | | | not built |
+| INL in 40 samples (model, stretch) | at most 0.3 LSB | | | | not built |
+| register bench, reset test and flow slack | | | | | not built |
+
+All 16 inputs convert to their ideal codes at every corner. A run at ss alone (`signoff sim
+signoff/datsplice.toml convert --corner ss`) takes 716 s, and one at ff takes 685 s.
+
+The StrongARM with one inner precharge device left out (`tests/faults/latch_no_precharge.patch`) gives
+20 ns at tt, ss and ff in the same run, so spec:comparator catches it.
+
+The preamplifier's input-referred noise is an estimate from .noise of the preamplifier alone, with the
+latch as its load: 0.42 mV rms at tt, 0.36 mV at ss and 0.65 mV at ff. It was run in a scratch deck
+outside the project, so it stays open until a bench of the project prints it. The plan aimed below
+0.3 mV, and no row of the specification limits it.
 
 The sign-off verdict is SIGNOFF OPEN: every row that fails is on the pending list
 (`signoff/pending`), which also names each part of the specification not built yet.
@@ -87,4 +120,12 @@ and runs the tests.
 
 ## Run times
 
-CI_TIMES
+Measured on this project's 8-core machine with one thread per ngspice run:
+
+| run | time |
+|---|---|
+| `.ci/run` on a clean clone, build and sign-off | 777 s (about 13 minutes, against a 25-minute aim) |
+| convert bench at tt, single thread (`signoff sim signoff/datsplice.toml convert --corner tt`) | 626 s (the plan aims under 600 s) |
+| one comparator run at tt | 4.1 s |
+
+The convert bench dominates CI. Its three corners run side by side.
