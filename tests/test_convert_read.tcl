@@ -74,23 +74,25 @@ test top_range {top-plate extremes are taken outside the clamp only} -body {
 } -result {-0.0500 1.4000 0.5000}
 
 # BAD INPUT
+proc waves_with_line {path line} {
+    global ideal
+    convert_waves $path $ideal
+    set channel [open $path a]
+    puts $channel $line
+    close $channel
+}
+
 test missing_file {a missing waveform file fails with a message} -body {
     read_error $scratch/none.txt
 } -result {1 1}
 
 test garbled_line {a line that is no number fails} -body {
-    convert_waves $scratch/garbled.txt $ideal
-    set channel [open $scratch/garbled.txt a]
-    puts $channel "5.3e-06 1.8 x 0 0 0 0 0 0 0.6 0"
-    close $channel
+    waves_with_line $scratch/garbled.txt "5.3e-06 1.8 x 0 0 0 0 0 0 0.6 0"
     read_error $scratch/garbled.txt
 } -result {1 1}
 
 test short_line {a line with too few fields fails} -body {
-    convert_waves $scratch/cut.txt $ideal
-    set channel [open $scratch/cut.txt a]
-    puts $channel "5.3e-06 1.8 0"
-    close $channel
+    waves_with_line $scratch/cut.txt "5.3e-06 1.8 0"
     read_error $scratch/cut.txt
 } -result {1 1}
 
