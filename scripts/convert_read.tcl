@@ -1,6 +1,3 @@
-# Reads the convert bench's waveforms and prints its codes, code error and top-plate range.
-# Usage: tclsh scripts/convert_read.tcl WAVES VDDA VDDD
-
 set expected {0 127 9 118 18 109 27 100 36 91 45 82 54 73 63 64}
 set missing_code_error 128
 set strobe_delay 20e-9

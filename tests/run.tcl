@@ -1,4 +1,3 @@
-# Runs every tests/test_*.tcl in its own tclsh and adds up the tcltest totals.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 

@@ -1,6 +1,5 @@
-# Writes a synthetic convert waveform file in the layout that ngspice's wrdata gives the convert bench.
-# codes: the code shown after each conversion; levels: a dict of conversion index to a d0 level in volts
-# (to plant an undecided bit); top_low and top_high: the extremes the top plate reaches during conversions.
+# The waveform columns are those the convert bench writes with wrdata. levels maps a conversion
+# to a planted d0 level in volts, and top_low and top_high are the top-plate extremes to plant.
 proc convert_waves {path codes {levels {}} {top_low 0.2} {top_high 1.1} {vddd 1.8}} {
     set channel [open $path w]
     puts $channel " time v(valid) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.top) v(xdut.rst_top)"
