@@ -52,7 +52,7 @@ First review
      - serious
      - A model sample aims under 20 s in one ngspice process, one vvp call serves all bisections,
        and convert and agree get 60 minutes each.
-     - The CI run of commit 21fe94a took 777 s to build and sign off on 8 cores. The convert bench took 626 s single-threaded at tt, 716 s at ss and 685 s at ff, and one comparator run took 4.1 s. The model and agree benches are not built yet, so their times are not known.
+     - The CI run of commit 21fe94a took 777 s to build and sign off on 8 cores. Separate single-threaded `signoff sim` runs of commit 56e4284, before the bottom-plate wire loads were added, took 626 s for convert at tt, 716 s at ss and 685 s at ff, and 4.1 s for one comparator run at tt. The model and agree benches are not built yet, so their times are not known.
    * - The convert bench ran 5.2 us, so the 16th code and its valid pulse fell after the run.
      - minor
      - The bench runs 5.4 us. Fewer than 16 codes read prints code_error_lsb = 128.
@@ -64,7 +64,7 @@ First review
      - cnv rises at least 0.2 ns after both smp and smp_b. The gaps are measured at every corner,
        ff (1.98 V, 85 C) being the fastest.
      - The phases bench prints both gaps, held by the project's rows phase_end_gap and
-       phase_convert_gap. In the CI run of commit 21fe94a the shortest gaps were 0.421 ns and 0.264 ns, both at ff. A crossing run at ff with 0 C gave shorter ones, 0.397 ns and 0.240 ns, because the long delay inverters run faster cold at 1.98 V. That case is recorded in the design notes.
+       phase_convert_gap. In the CI run of commit 21fe94a the shortest gaps were 0.421 ns and 0.264 ns, both at ff. A crossing run at ff with 0 C (`signoff sim --at temp=0` in a scratch configuration, made while the phases cell was designed) gave shorter ones, 0.397 ns and 0.240 ns, because the long delay inverters run faster cold at 1.98 V. That case is recorded in the design notes.
    * - The register was budgeted at 25 uW, but its clock pins alone take 23 to 32 uW at 25 MHz.
      - minor
      - The register budget is 40 uW and the convert bench prints vddd power on its own.

@@ -53,8 +53,7 @@ and ff (1.98 V, 85 C, resistors and capacitors low).
 | INL in 40 samples (model, stretch) | at most 0.3 LSB | | | | not built |
 | register bench, reset test and flow slack | | | | | not built |
 
-All 16 inputs convert to their ideal codes at every corner. A run at ss alone (`signoff sim
-signoff/datsplice.toml convert --corner ss`) takes 716 s, and one at ff takes 685 s.
+All 16 inputs convert to their ideal codes at every corner.
 
 The StrongARM with one inner precharge device left out (`tests/faults/latch_no_precharge.patch`) gives
 20 ns at tt, ss and ff in the same run, so spec:comparator catches it.
@@ -120,12 +119,14 @@ and runs the tests.
 
 ## Run times
 
-Measured on this project's 8-core machine with one thread per ngspice run:
+Measured on this project's 8-core machine with one thread per ngspice run. The single runs are
+`signoff sim` runs of commit 56e4284, before the bottom-plate wire loads were added to the netlist.
 
 | run | time |
 |---|---|
 | `.ci/run` on a clean clone, build and sign-off | 777 s (about 13 minutes, against a 25-minute aim) |
 | convert bench at tt, single thread (`signoff sim signoff/datsplice.toml convert --corner tt`) | 626 s (the plan aims under 600 s) |
+| convert bench at ss and at ff, single thread | 716 s and 685 s |
 | one comparator run at tt | 4.1 s |
 
 The convert bench dominates CI. Its three corners run side by side.
