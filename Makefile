@@ -3,8 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS := cdac rstring bias preamp latch phases
 
-.PHONY: all cells logic convert test clean
-all: cells logic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all cells logic layout convert test clean crossings weights-mismatch
+all: cells logic layout
 
 # SCHEMATICS
 cells: $(CELLS:%=build/cells/%.spice)
@@ -31,6 +33,14 @@ build/logic/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
 build/cells/sar_logic.spice: build/logic/sar_logic.v scripts/gate_spice.tcl
 	@mkdir -p build/cells
 	tclsh scripts/gate_spice.tcl build/logic/sar_logic.v $(CELL_SPICE) $@
+
+# LAYOUT
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.tcl
+	@mkdir -p build/layout
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl </dev/null
+	@test -s $@
 
 # MAIN JOB
 convert: all
