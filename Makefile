@@ -42,6 +42,22 @@ build/layout/cdac.gds: layout/cdac.tcl
 	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl </dev/null
 	@test -s $@
 
+# MISMATCH RECORDS
+# Forty fixed-seed samples of the weights deck at ss, kept with the command that made them
+weights-mismatch: all
+	@mkdir -p doc/records
+	signoff sim signoff/datsplice.toml weights --corner ss --samples 40 -j $$(nproc) --out build/weights-mismatch \
+		> build/weights-mismatch.log 2>&1 || { cat build/weights-mismatch.log; exit 1; }
+	{ echo "Written by make weights-mismatch on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)."; \
+	  echo "Command: signoff sim signoff/datsplice.toml weights --corner ss --samples 40 (schematic unless the cdac has its layout key)."; \
+	  echo; grep -E '^(weights|row)' build/weights-mismatch.log; } > doc/records/weights-mismatch-ss.txt
+	@grep -q 'weights ss mismatch:' doc/records/weights-mismatch-ss.txt
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges
+crossings: all
+	tclsh scripts/crossings.tcl
+
 # MAIN JOB
 convert: all
 	signoff sim signoff/datsplice.toml convert --corner tt
