@@ -11,11 +11,14 @@ all: cells logic layout
 # SCHEMATICS
 cells: $(CELLS:%=build/cells/%.spice)
 
-# The sheets are committed and rewritten only on request. A fresh clone gives files arbitrary
-# times, so a rule from cells/src to cells/*.sch would let make rewrite them on its own.
+# bias, preamp and latch are drawn by hand. The regular arrays are written by a script of their
+# own beside the sheet, committed, and rewritten only on request: a fresh clone gives files
+# arbitrary times, so a rule from a script to its sheet would let make rewrite them on its own.
+SHEET_SCRIPTS := $(wildcard cells/*_sheet.tcl)
+
 .PHONY: schematics
 schematics:
-	for cell in $(CELLS); do tclsh cells/src/sheet.tcl cells/src/$$cell.tcl cells/$$cell.sch || exit 1; done
+	for script in $(SHEET_SCRIPTS); do tclsh $$script $${script%_sheet.tcl}.sch || exit 1; done
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/cells/%.spice: cells/%.sch

@@ -9,15 +9,19 @@ vreference reference_source 0 {vref}
 rreference reference_source vref 50
 vcommon common_source 0 {vcm}
 rcommon common_source vcm 200
-vinput input_source 0 0.6
+* vin sits at 0.6 V through the bit and tap steps. It moves to 0 for the track phase from
+* 1050 ns and to 1.2 V for the one from 1170 ns, each after the last reading of the step before.
+vinput input_source 0 pwl(0 0.6 1048n 0.6 1049n 0 1168n 0 1169n 1.2)
 rinput input_source vin 1k
 
 * CLOCK AND TRACK FLAG
 * Rising clock edges at 10 + 40k ns. trk comes from a kit flip-flop on the same clock and is
-* high for the one clock from 10 to 50 ns, so conversion runs from 50 ns to the end.
+* high for the clocks from 10, 1050 and 1170 ns. Each first decision after track then runs
+* two clocks, to the end of the run or the next track phase.
 vclock clock_source 0 pulse(0 {vddd} 10n 200p 200p 19.8n 40n)
 rclock clock_source clk 50
-vnext next_source 0 pwl(0 {vddd} 30n {vddd} 30.2n 0)
+vnext next_source 0 pwl(0 {vddd} 30n {vddd} 30.2n 0 1030n 0 1030.2n {vddd} 1070n {vddd} 1070.2n 0
++ 1150n 0 1150.2n {vddd} 1190n {vddd} 1190.2n 0)
 rnext next_source next 1k
 vclear clear_source 0 pwl(0 0 5n 0 5.2n {vddd})
 rclear clear_source clear 1k
@@ -25,15 +29,17 @@ xflag clk next clear 0 0 vddd vddd trk sky130_fd_sc_hd__dfrtp_1
 
 * REGISTER OUTPUTS
 * Trial pattern 1000 with tap 0 from the start of track, then one step at every second
-* rising edge from 90 ns, each 0.3 ns after its edge.
+* rising edge from 90 ns, each 0.3 ns after its edge. The register loads 1000 with tap 0 again
+* at the start of the second track phase and holds it to the end.
 vb6 b6_in 0 pwl(0 {vddd} 90.3n {vddd} 90.5n 0 170.3n 0 170.5n {vddd})
 vb5 b5_in 0 pwl(0 0 250.3n 0 250.5n {vddd} 330.3n {vddd} 330.5n 0)
 vb4 b4_in 0 pwl(0 0 410.3n 0 410.5n {vddd} 490.3n {vddd} 490.5n 0)
 vb3 b3_in 0 pwl(0 0 570.3n 0 570.5n {vddd} 650.3n {vddd} 650.5n 0)
-vsel0 sel0_in 0 pwl(0 {vddd} 730.3n {vddd} 730.5n 0 810.3n 0 810.5n {vddd} 890.3n {vddd} 890.5n 0)
+vsel0 sel0_in 0 pwl(0 {vddd} 730.3n {vddd} 730.5n 0 810.3n 0 810.5n {vddd} 890.3n {vddd} 890.5n 0
++ 1050.3n 0 1050.5n {vddd})
 vsel1 sel1_in 0 0
 vsel2 sel2_in 0 0
-vsel3 sel3_in 0 pwl(0 0 970.3n 0 970.5n {vddd})
+vsel3 sel3_in 0 pwl(0 0 970.3n 0 970.5n {vddd} 1050.3n {vddd} 1050.5n 0)
 vsel4 sel4_in 0 pwl(0 0 890.3n 0 890.5n {vddd} 970.3n {vddd} 970.5n 0)
 vsel5 sel5_in 0 0
 vsel6 sel6_in 0 0
@@ -90,8 +96,8 @@ clclk lclk 0 2f
 
 .control
 set num_threads=1
-save v(top) v(b6) v(b5) v(b4) v(b3) v(sel0) v(sel3) v(sel4) v(sel7) v(vddd)
-tran 20p 1050n 0 100p
+save v(top) v(b6) v(b5) v(b4) v(b3) v(sel0) v(sel3) v(sel4) v(sel7) v(cnv) v(vdda) v(vddd)
+tran 20p 1290n 0 100p
 
 * STEP INSTANTS
 let half = v(vddd)[0]/2
@@ -108,10 +114,16 @@ meas tran cross10 when v(sel0)=$&half rise=1 from=800n
 meas tran cross11 when v(sel4)=$&half rise=1
 meas tran cross12 when v(sel3)=$&half rise=1
 
+* The first decisions after track at vin = 0 and 1.2 V, where every bottom plate leaves vin at
+* once when cnv rises.
+let half_analog = v(vdda)[0]/2
+meas tran cross13 when v(cnv)=$&half_analog rise=1 from=1080n
+meas tran cross14 when v(cnv)=$&half_analog rise=1 from=1200n
+
 * ERROR 16 NS AFTER EACH STEP
 * The settled value is taken 76 ns after the step, just before the next one.
-let error = vector(13) * 0
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+let error = vector(15) * 0
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let early = cross$step + 16n
   let late = cross$step + 76n
   meas tran top_early find v(top) at=$&early
@@ -126,7 +138,9 @@ let error_b3_mv = (error[7] + error[8] + abs(error[7] - error[8])) / 2
 let tap_first = (error[9] + error[10] + abs(error[9] - error[10])) / 2
 let tap_second = (error[11] + error[12] + abs(error[11] - error[12])) / 2
 let error_tap_mv = (tap_first + tap_second + abs(tap_first - tap_second)) / 2
+let error_first0_mv = error[13]
+let error_first12_mv = error[14]
 let error_mv = vecmax(error)
-print error_b6_mv error_b5_mv error_b4_mv error_b3_mv error_tap_mv error_mv
+print error_b6_mv error_b5_mv error_b4_mv error_b3_mv error_tap_mv error_first0_mv error_first12_mv error_mv
 .endc
 .end

@@ -12,11 +12,11 @@ rcommon common_source vcm 200
 
 * CLOCK AND TRACK FLAG
 * Rising clock edges at 10 + 40k ns. trk comes from a kit flip-flop on the same clock and
-* is high for one clock from 10, 90 and 170 ns, and for four clocks from 250 ns.
+* is high for one clock from 10, 90 and 170 ns, and for six clocks from 250 ns.
 vclock clock_source 0 pulse(0 {vddd} 10n 200p 200p 19.8n 40n)
 rclock clock_source clk 50
 vnext next_source 0 pwl(0 {vddd} 30n {vddd} 30.2n 0 70n 0 70.2n {vddd} 110n {vddd} 110.2n 0
-+ 150n 0 150.2n {vddd} 190n {vddd} 190.2n 0 230n 0 230.2n {vddd} 390n {vddd} 390.2n 0)
++ 150n 0 150.2n {vddd} 190n {vddd} 190.2n 0 230n 0 230.2n {vddd} 470n {vddd} 470.2n 0)
 rnext next_source next 1k
 vclear clear_source 0 pwl(0 0 5n 0 5.2n {vddd})
 rclear clear_source clear 1k
@@ -24,10 +24,12 @@ xflag clk next clear 0 0 vddd vddd trk sky130_fd_sc_hd__dfrtp_1
 
 * INPUT
 * Full-scale steps at the edges that start the second and third track phases, then 20 mV
-* steps at 0, 0.6 V and 1.2 V in the long fourth phase for the time constants.
+* steps ending at 0.02, 0.6, 0.75, 0.85, 0.95 and 1.2 V in the long fourth phase for the time
+* constants. The gates are weakest near 0.85 V, where the NMOS is nearly off and the PMOS weak.
 vinput input_source 0 pwl(0 0 90n 0 91n 1.2 170n 1.2 171n 0
-+ 280n 0 281n 0.02 300n 0.02 301n 0.58 330n 0.58 331n 0.6
-+ 350n 0.6 351n 1.18 380n 1.18 381n 1.2)
++ 280n 0 281n 0.02 300n 0.02 301n 0.58 315n 0.58 316n 0.6
++ 340n 0.6 341n 0.73 355n 0.73 356n 0.75 380n 0.75 381n 0.83 395n 0.83 396n 0.85
++ 420n 0.85 421n 0.93 435n 0.93 436n 0.95 460n 0.95 461n 1.18 475n 1.18 476n 1.2)
 rinput input_source vin 1k
 
 * REGISTER OUTPUTS
@@ -74,7 +76,7 @@ clclk lclk 0 2f
 .control
 set num_threads=1
 save v(supply) v(input_source) v(top) v(common_source) v(rst_top) v(bt) v(xdac.bottom6) v(xdac.bottom5) v(xdac.bottom4) v(xdac.bottom3)
-tran 20p 420n 0 100p
+tran 20p 500n 0 100p
 
 * SAMPLED VALUES
 * Plates are read 0.5 ns before rst_top crosses half supply. During the edge the reset gate's
@@ -107,24 +109,28 @@ let error_mv = (plate_error_mv + top_error_mv + abs(plate_error_mv - top_error_m
 
 * TIME CONSTANTS
 * The tail of a small step from 90 % to 99 % spans ln(10) time constants.
-let tau_0_ns = 0
-let tau_mid_ns = 0
-let tau_top_ns = 0
-foreach plate xdac.bottom6 xdac.bottom5 xdac.bottom4 xdac.bottom3 bt
-  meas tran low90 when v($plate)=0.018 rise=1 from=280n
-  meas tran low99 when v($plate)=0.0198 rise=1 from=280n
-  meas tran mid90 when v($plate)=0.598 rise=1 from=330n
-  meas tran mid99 when v($plate)=0.5998 rise=1 from=330n
-  meas tran high90 when v($plate)=1.198 rise=1 from=380n
-  meas tran high99 when v($plate)=1.1998 rise=1 from=380n
-  let tau = (low99 - low90) / ln(10) * 1e9
-  let tau_0_ns = (tau_0_ns + tau + abs(tau_0_ns - tau)) / 2
-  let tau = (mid99 - mid90) / ln(10) * 1e9
-  let tau_mid_ns = (tau_mid_ns + tau + abs(tau_mid_ns - tau)) / 2
-  let tau = (high99 - high90) / ln(10) * 1e9
-  let tau_top_ns = (tau_top_ns + tau + abs(tau_top_ns - tau)) / 2
+compose step_start values 280n 315n 355n 395n 435n 475n
+compose step_base values 0 0.58 0.73 0.83 0.93 1.18
+let tau = vector(6) * 0
+foreach step 0 1 2 3 4 5
+  let start = step_start[$step]
+  let level90 = step_base[$step] + 0.018
+  let level99 = step_base[$step] + 0.0198
+  foreach plate xdac.bottom6 xdac.bottom5 xdac.bottom4 xdac.bottom3 bt
+    meas tran tail90 when v($plate)=$&level90 rise=1 from=$&start
+    meas tran tail99 when v($plate)=$&level99 rise=1 from=$&start
+    let plate_tau = (tail99 - tail90) / ln(10) * 1e9
+    let tau[$step] = (tau[$step] + plate_tau + abs(tau[$step] - plate_tau)) / 2
+  end
 end
 
-print error_mv plate_error_mv top_error_mv tau_0_ns tau_mid_ns tau_top_ns
+let tau_0_ns = tau[0]
+let tau_mid_ns = tau[1]
+let tau_075_ns = tau[2]
+let tau_085_ns = tau[3]
+let tau_095_ns = tau[4]
+let tau_top_ns = tau[5]
+let tau_max_ns = vecmax(tau)
+print error_mv plate_error_mv top_error_mv tau_0_ns tau_mid_ns tau_075_ns tau_085_ns tau_095_ns tau_top_ns tau_max_ns
 .endc
 .end

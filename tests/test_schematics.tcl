@@ -1,8 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set writer cells/src/sheet.tcl
-set cells {cdac rstring bias preamp latch phases}
+set scripts [lsort [glob -nocomplain cells/*_sheet.tcl]]
 
 proc scratch_path {suffix} {
     set channel [file tempfile path $suffix]
@@ -18,65 +17,63 @@ proc slurp {path} {
     return $data
 }
 
-# Runs the writer and returns {exit code, stderr, whether an output file was left}
-proc write_sheet {description} {
-    set output [scratch_path sheet.sch]
+# Runs a sheet script and returns its exit code and stderr
+proc run_script {script args} {
     set code 0
     set message ""
-    if {[catch {exec [info nameofexecutable] $::writer $description $output} message options]} {
+    if {[catch {exec [info nameofexecutable] $script {*}$args} message options]} {
         set code 1
         set status [dict get $options -errorcode]
         if {[lindex $status 0] eq "CHILDSTATUS"} {
             set code [lindex $status 2]
         }
     }
-    set written [file exists $output]
-    return [list $code [string trim $message] $written $output]
+    return [list $code [string trim $message]]
 }
 
-proc description {text} {
-    set path [scratch_path description.tcl]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+test schematics-0 {the sheet scripts are found} -body {
+    expr {[llength $scripts] > 0}
+} -result 1
 
 # COMMITTED SHEETS
-foreach cell $cells {
-    test schematics-1.$cell "cells/$cell.sch equals a fresh run of its description" -body {
-        lassign [write_sheet cells/src/$cell.tcl] code message written output
-        set same [expr {$written && [slurp $output] eq [slurp cells/$cell.sch]}]
+foreach script $scripts {
+    set cell [string map {_sheet.tcl {}} [file tail $script]]
+    test schematics-1.$cell "cells/$cell.sch equals a fresh run of $script" -body {
+        set output [scratch_path $cell.sch]
+        lassign [run_script $script $output] code message
+        set same [expr {[file exists $output] && [slurp $output] eq [slurp cells/$cell.sch]}]
         file delete $output
         list $code $message $same
     } -result {0 {} 1}
 }
 
-# REFUSED DESCRIPTIONS
-test schematics-2.1 {unknown MOSFET kind} -body {
-    set path [description "port ipin a\nport iopin vss\nmos nfet_01v8_hvt M1 0.42 0.15 {a a vss vss} {minimum}\n"]
-    lassign [write_sheet $path] code message written
-    file delete $path
-    list $code [regexp {line 3: unknown MOSFET kind 'nfet_01v8_hvt'} $message] $written
-} -result {1 1 0}
+# REFUSED RUNS
+foreach script $scripts {
+    set cell [string map {_sheet.tcl {}} [file tail $script]]
 
-test schematics-2.2 {unknown device command} -body {
-    set path [description "port ipin a\ndiode D1 {a vss} {clamp}\n"]
-    lassign [write_sheet $path] code message written
-    file delete $path
-    list $code [regexp {line 2: unknown device kind or command 'diode'} $message] $written
-} -result {1 1 0}
+    test schematics-2.$cell.none "$script without an output" -body {
+        lassign [run_script $script] code message
+        list $code [string match usage:* $message]
+    } -result {2 1}
 
-test schematics-2.3 {missing description} -body {
-    lassign [write_sheet cells/src/absent.tcl] code message written
-    list $code [regexp {cannot read cells/src/absent\.tcl} $message] $written
-} -result {1 1 0}
+    test schematics-2.$cell.extra "$script with two outputs" -body {
+        set first [scratch_path a.sch]
+        set second [scratch_path b.sch]
+        lassign [run_script $script $first $second] code message
+        list $code [string match usage:* $message] [file exists $first] [file exists $second]
+    } -result {2 1 0 0}
 
-test schematics-2.4 {instance given twice} -body {
-    set path [description "port ipin a\nmim C1 3 3 {a vss} {unit}\nmim C1 3 3 {a vss} {unit}\n"]
-    lassign [write_sheet $path] code message written
-    file delete $path
-    list $code [regexp {line 3: instance C1 is given twice} $message] $written
-} -result {1 1 0}
+    test schematics-2.$cell.name "$script with an output that is no sheet" -body {
+        set output [scratch_path $cell.spice]
+        lassign [run_script $script $output] code message
+        list $code [string match usage:* $message] [file exists $output]
+    } -result {2 1 0}
+
+    test schematics-2.$cell.unwritable "$script into a missing folder" -body {
+        set output [file join [scratch_path folder] $cell.sch]
+        lassign [run_script $script $output] code message
+        list $code [string match "*cannot write*" $message] [file exists $output]
+    } -result {1 1 0}
+}
 
 cleanupTests
