@@ -69,10 +69,6 @@ xbias vbp vdda 0 bias
 * WIRE ESTIMATES
 ctop top 0 6f
 cbt bt 0 4f
-cbottom6 xdac.bottom6 0 2f
-cbottom5 xdac.bottom5 0 2f
-cbottom4 xdac.bottom4 0 2f
-cbottom3 xdac.bottom3 0 2f
 cb6 b6 0 2f
 cb5 b5 0 2f
 cb4 b4 0 2f

@@ -59,10 +59,6 @@ xbias vbp vdda 0 bias
 * WIRE ESTIMATES
 ctop top 0 6f
 cbt bt 0 4f
-cbottom6 xdac.bottom6 0 2f
-cbottom5 xdac.bottom5 0 2f
-cbottom4 xdac.bottom4 0 2f
-cbottom3 xdac.bottom3 0 2f
 cvin vin 0 2f
 crst rst_top 0 2f
 csmp smp 0 2f

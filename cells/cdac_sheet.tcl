@@ -264,6 +264,30 @@ tie [dict get $reset g] rst_top -30
 tie [dict get $reset s] vcm 0 30
 tie [dict get $reset b] vss
 
+# Dummy on the top plate, on as the reset turns off. It takes back the reset's channel charge
+# and overlap feedthrough and the rst_top wiring's coupling, which otherwise leave the top plate
+# 3 mV low in the extracted core. Its width was set on that extraction, not on this sheet.
+incr x 400
+set rp [mos pfet_01v8 Mrstinvp 0.84 0.15 $x 100 "logic minimum"]
+set rn [mos nfet_01v8 Mrstinvn 0.42 0.15 $x 340 "logic minimum"]
+tie [dict get $rp s] vdda 0 -30
+tie [dict get $rp b] vdda
+tie [dict get $rn s] vss 0 30
+tie [dict get $rn b] vss
+wire {*}[dict get $rp g] [expr {$x - 60}] 100 [expr {$x - 60}] 220 [expr {$x - 60}] 340 {*}[dict get $rn g]
+wire [expr {$x - 60}] 220 [expr {$x - 100}] 220
+label [expr {$x - 100}] 220 rst_top
+wire {*}[dict get $rp d] [expr {$x + 20}] 220 {*}[dict get $rn d]
+wire [expr {$x + 20}] 220 [expr {$x + 200}] 220
+netname [expr {$x + 100}] 220 rst_b
+
+incr x 400
+set dummy [mos nfet_01v8 Mrstdummy 2.1 0.15 $x 220 "2.1 um cancels the pedestal of the extracted core"]
+wire [expr {$x - 200}] 220 {*}[dict get $dummy g]
+tie [dict get $dummy d] top 0 -30
+tie [dict get $dummy s] top 0 30
+tie [dict get $dummy b] vss
+
 # OUTPUT
 if {[catch {
     set channel [open $output w]

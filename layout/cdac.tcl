@@ -160,6 +160,9 @@ rect m4 [expr {$top_x - 0.3}] [expr {$join_y - 0.3}] [expr {[unit_x [expr {$colu
 # the cnv gate wire of its neighbour and coupled 0.65 fF to it.
 foreach {name model w l nf nets} {
     Mreset nfet_01v8 1.5 0.15 1 {vcm rst_top top}
+    Mrstdummy nfet_01v8 2.1 0.15 1 {top rst_b top}
+    Mrstinvp pfet_01v8 0.84 0.15 1 {rst_b rst_top vdda}
+    Mrstinvn nfet_01v8 0.42 0.15 1 {rst_b rst_top vss}
     Mcnvp pfet_01v8 0.84 0.15 1 {cnv_b cnv vdda}
     Mcnvn nfet_01v8 0.42 0.15 1 {cnv_b cnv vss}
     Msample6p pfet_01v8_lvt 2.94 0.35 4 {bottom6 smp_b vin}
@@ -198,8 +201,8 @@ foreach bit {6 5 4 3} {
 }
 
 # Rows from the left, one bit after another
-set prow_names {Mcnvp}
-set nrow_names {Mreset Mcnvn}
+set prow_names {Mcnvp Mrstinvp}
+set nrow_names {Mreset Mrstdummy Mrstinvn Mcnvn}
 foreach bit {6 5 4 3} {
     lappend prow_names Msample${bit}p Mref$bit Mrefdrv${bit}pa Mrefdrv${bit}pb Mgnddrv${bit}pa Mgnddrv${bit}pb
     lappend nrow_names Msample${bit}n Mgnd$bit Mrefdrv${bit}na Mrefdrv${bit}nb Mgnddrv${bit}na Mgnddrv${bit}nb

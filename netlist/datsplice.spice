@@ -15,7 +15,8 @@ xlogic clk rst_n cmp trk b6 b5 b4 b3 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um for met2 or met3 over field, with the lengths of a floor plan
-* that puts the 35 um DAC core beside the preamplifier and the register under both.
+* that puts the DAC core beside the preamplifier and the register under both. The DAC core's
+* own wiring comes from its extraction.
 * top: 60 um from the array's centre to the preamplifier gates
 cw_top top vss 6f
 * bt: 40 um from the string mux to the termination unit
@@ -25,12 +26,6 @@ cw_vbp vbp vss 2f
 cw_outp outp vss 2f
 cw_outn outn vss 2f
 cw_cmp cmp vss 2f
-* bottom plates inside the DAC, 20 um each along the switch row; ngspice joins xdac.bottomN to
-* the cell's own net, and these leave once the DAC is drawn and extracted
-cw_bottom6 xdac.bottom6 vss 2f
-cw_bottom5 xdac.bottom5 vss 2f
-cw_bottom4 xdac.bottom4 vss 2f
-cw_bottom3 xdac.bottom3 vss 2f
 * bit lines, 20 um from the register to the DAC drivers
 cw_b6 b6 vss 2f
 cw_b5 b5 vss 2f

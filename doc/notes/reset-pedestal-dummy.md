@@ -1,0 +1,11 @@
+# Reset pedestal set a uniform offset of -0.2 LSB
+
+In the convert waveform at tt the top plate sat about 2 mV below its ideal value at every decision, and some inputs 0.7 LSB into a code near full scale read one code high.
+
+The weights deck locates it. With every bottom plate at its nominal threshold the top plate is already 2.2 mV below vcm 0.4 ns after rst_top falls, before smp falls, and stays there to the latch instant (-2.0 mV). The deck's offset_dac_lsb was -0.198 LSB at tt, -0.131 LSB at ss and -0.270 LSB at ff. The whole step is the reset NMOS (1.5/0.15 um beside 4 by 4 um units) releasing its channel charge and its gate overlap onto the floating top plate. Bottom-plate sampling makes this pedestal independent of vin, so it is a pure offset, but the converter has no trim.
+
+Fix: a dummy NMOS with its source and drain on the top plate, gated by the inverse of rst_top from a small inverter in the cdac. When rst_top falls the dummy turns on and takes back about the charge that the reset device gave. On the schematic a half-width dummy (0.75/0.15 um) brought offset_dac_lsb to 0.0002, -0.002 and 0.028 LSB at tt, ss and ff, with a copy of the cdac netlist that held the three devices.
+
+The drawn core adds wiring between rst_top and top (1.8 fF against 0.8 fF from rst_b in the first extraction), and with the half-width dummy the extracted core read -0.31, -0.25 and -0.36 LSB. The dummy was therefore sized on the extraction: 1.9 um gave -0.045 LSB at tt, and 2.1 um gives 0.003, -0.045 and 0.111 LSB at tt, ss and ff (`signoff sim signoff/datsplice.toml weights --corner CORNER` with the cdac's layout key). alpha fell from 0.946 to 0.940 at tt. On the schematic alone the 2.1 um dummy overcompensates, so the schematic is no longer the reference for this offset.
+
+The string's 8 uA through the reference's 50 Ohm source lowers vref by 0.4 mV. That is a gain error, not an offset, and shows as -0.020 LSB on b6 in the same runs.
