@@ -45,6 +45,13 @@ build/layout/cdac.gds: layout/cdac.tcl
 	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl </dev/null
 	@test -s $@
 
+# Magic plots only with a display, so it runs under Xvfb from Debian's xvfb
+.PHONY: layout-plot
+layout-plot: build/layout/cdac.gds layout/plot.tcl
+	command -v xvfb-run >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y xvfb xauth; }
+	cd build/layout && xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) ../../layout/plot.tcl </dev/null
+	convert build/layout/cdac.pnm -resize 640x -colors 64 doc/cdac_layout.png
+
 # MISMATCH RECORDS
 # Forty fixed-seed samples of the weights deck at ss, kept with the command that made them
 weights-mismatch: all
