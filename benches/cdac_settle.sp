@@ -1,7 +1,7 @@
 * cdac_settle: top-plate settling of the drawn DAC core after every bit, tap and track step
 
 * comparator input pair, follows the preamplifier's sizing
-.param preamp_w=24 preamp_l=1
+.param preamp_w=40 preamp_l=1
 
 * SUPPLIES AND REFERENCES
 vsupply supply 0 {vdd}
@@ -77,12 +77,12 @@ xdac top vin vref vcm bt b6 b5 b4 b3 rst_top smp smp_b cnv vdda 0 cdac
 * The pair and its diode loads give the top plate its gate load and Miller gain. A 70 kOhm
 * tail from vdda stands in for the 10 uA mirror.
 rtail vdda tail 70k
-xinputp outp top tail vdda sky130_fd_pr__pfet_01v8_lvt w={preamp_w} l={preamp_l}
-+ ad={preamp_w*0.29} as={preamp_w*0.29} pd={2*(preamp_w+0.29)} ps={2*(preamp_w+0.29)}
-xinputn outn vcm tail vdda sky130_fd_pr__pfet_01v8_lvt w={preamp_w} l={preamp_l}
-+ ad={preamp_w*0.29} as={preamp_w*0.29} pd={2*(preamp_w+0.29)} ps={2*(preamp_w+0.29)}
-xloadp outp outp 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadn outn outn 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinputp outp top tail vdda sky130_fd_pr__pfet_01v8_lvt w={preamp_w} l={preamp_l} nf=4
++ ad={preamp_w*0.145} as={preamp_w*0.2175} pd={4*(preamp_w/4+0.29)} ps={6*(preamp_w/4+0.29)}
+xinputn outn vcm tail vdda sky130_fd_pr__pfet_01v8_lvt w={preamp_w} l={preamp_l} nf=4
++ ad={preamp_w*0.145} as={preamp_w*0.2175} pd={4*(preamp_w/4+0.29)} ps={6*(preamp_w/4+0.29)}
+xloadp outp outp 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xloadn outn outn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 .options reltol=1e-4
 

@@ -24,22 +24,22 @@ vbottom bottom_source 0 pwl(0 {vcm} 42n {vcm} 43n {vcm+0.1} 82n {vcm+0.1} 83n {v
 + 122n {vcm+step_rise} 123n {vcm-0.1} 162n {vcm-0.1} 163n {vcm+step_fall})
 rbottom bottom_source bottom 50
 cbottom bottom 0 10f  $ five bottom-plate lines
-xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit2 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit3 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit4 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit5 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit6 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit7 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit8 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit10 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit11 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit12 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit13 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit14 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit15 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
-xunit16 top bottom sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xunit1 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit2 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit3 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit4 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit5 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit6 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit7 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit8 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit9 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit10 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit11 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit12 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit13 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit14 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit15 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+xunit16 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 ctop top 0 6f
 
 * TOP PLATE RESET
@@ -48,8 +48,8 @@ vreset reset_source 0 pwl(0 0 30n 0 30.2n {vdd})
 rreset reset_source reset_in 50
 xresetdrive reset_in 0 0 vdda vdda rst_top sky130_fd_sc_hd__inv_2
 crst rst_top 0 2f
-xreset top rst_top vcm 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-+ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xreset top rst_top vcm 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
++ nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
 
 * COMPARATOR
 xbias vbp vdda 0 bias

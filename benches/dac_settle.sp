@@ -10,8 +10,9 @@ rreference reference_source vref 50
 vcommon common_source 0 {vcm}
 rcommon common_source vcm 200
 * vin sits at 0.6 V through the bit and tap steps. It moves to 0 for the track phase from
-* 1050 ns and to 1.2 V for the one from 1170 ns, each after the last reading of the step before.
-vinput input_source 0 pwl(0 0.6 1048n 0.6 1049n 0 1168n 0 1169n 1.2)
+* 1050 ns and to 1.2 V for the one from 1170 ns, each just after that phase's clock edge, so
+* after the last reading of the step before at every corner, and while the input gates open.
+vinput input_source 0 pwl(0 0.6 1050.3n 0.6 1051.3n 0 1170.3n 0 1171.3n 1.2)
 rinput input_source vin 1k
 
 * CLOCK AND TRACK FLAG
