@@ -165,7 +165,7 @@ T {loads} 150 -100 0 0 0.4 0.4 {}
 N 320 -150 320 -30 {}
 N 520 -150 520 -30 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=ML1
-W=2.5
+W=3
 L=3
 nf=1
 mult=1
@@ -179,7 +179,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 1 {name=ML2
-W=2.5
+W=3
 L=3
 nf=1
 mult=1
@@ -205,10 +205,10 @@ N 520 30 520 100 {}
 N -200 -120 320 -120 {}
 N 520 -120 900 -120 {}
 T {regular nfet, matches better than lvt;} -100 20 0 0 0.2 0.2 {}
-T {gain 1.8 with outputs near 0.77 V, so that} -100 35 0 0 0.2 0.2 {}
+T {gain 1.7 with outputs near 0.75 V, so that} -100 35 0 0 0.2 0.2 {}
 T {the pair stays saturated with all 10 uA on one side} -100 50 0 0 0.2 0.2 {}
 T {matches ML1} 600 20 0 0 0.2 0.2 {}
-T {outp, outn 0.77 V at tt} 340 40 0 0 0.2 0.2 {}
+T {outp, outn 0.75 V at tt} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -60 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 N 420 -90 320 -90 {}
 N 420 -30 520 -30 {}

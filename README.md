@@ -26,42 +26,67 @@ sampled, so the nonlinear capacitance on the top plate does not bend the transfe
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with junction areas and the estimated
-wire loads of `netlist/datsplice.spice`). No layout is drawn yet, and the model does not exist yet.
+The figures come from `signoff run signoff/datsplice.toml` on a clean clone of commit 93c32fc (577 s
+on 8 cores), except where a row names another run. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The source
+column says what was simulated: "schematic" is the transistor-level netlist of the xschem sheets and
+the register's gate netlist; "extracted core" means that the DAC core (cdac) is the extraction of its
+Magic layout, with the other cells from their schematics. The model does not exist yet.
 
-The figures come from `signoff run signoff/datsplice.toml` inside `.ci/run`, on a clean clone of
-commit 21fe94a. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high)
-and ff (1.98 V, 85 C, resistors and capacitors low).
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 1.86 | 2.75 | 1.30 | schematic | met |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.206 | 0.499 | 1.601 | extracted core | met |
+| sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.005 | 0.568 | 0.001 | extracted core | met |
+| largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core | met |
+| power from vdda, vddd and vref (uW) | at most 150, tt | 68.7 | 53.5 | 96.5 | extracted core | met |
+| of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core | |
+| of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core | |
+| bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.096 | 0 | schematic | met |
+| final preamplifier tail current (uA) | 5 to 20 | 9.99 | 7.75 | 13.88 | schematic | met |
+| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.089 | 0.078 | 0.118 | extracted core | met |
+| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.231 | 1.318 | 1.169 | extracted core | met |
+| rst_top to smp at the end of track (ns) | at least 0.3 | 0.641 | 0.955 | 0.492 | schematic | met |
+| smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.417 | 0.580 | 0.342 | schematic | met |
+| comparator offset referred to vin, sigma of 30 samples (LSB) | at most 0.5 | 0.342 | 0.351 | 0.338 | schematic | met |
+| mean of the same 30 samples (LSB) | | -0.037 | 0.006 | -0.111 | schematic | |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.044 | 0.047 | extracted core | met |
+| top-plate divider alpha | at least 0.8 | 0.849 | 0.865 | 0.826 | extracted core | met |
+| DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | CDAC_TT | CDAC_SS | CDAC_FF | extracted core | met |
+| DNL yield, 40 samples at ss (model) | at least 0.95 | | | | | not built |
+| model against transistor codes (LSB) | at most 1 | | | | | not built |
+| SNDR, near-Nyquist sine (model, stretch) | at least 41 dB | | | | | not built |
+| INL in 40 samples (model, stretch) | at most 0.3 LSB | | | | | not built |
+| register bench, reset test and flow slack | | | | | | not built |
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 0.94 | 2.11 | 0.54 | met |
-| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.046 | 0.115 | 0.007 | met |
-| sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.0004 | 0.580 | 0.001 | met |
-| largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | met |
-| power from vdda, vddd and vref (uW) | at most 150, tt | 60.1 | 46.4 | 86.3 | met |
-| of which vddd, the register (uW) | | 17.3 | 13.4 | 24.3 | |
-| bias start-up after the supply ramp (us) | at most 2 | 0 | 0.097 | 0 | met |
-| final preamplifier tail current (uA) | 5 to 20 | 10.07 | 7.84 | 13.97 | met |
-| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.036 | 0.026 | 0.053 | met |
-| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.277 | 1.298 | 1.221 | met |
-| rst_top to smp at the end of track (ns) | at least 0.3 | 0.550 | 0.823 | 0.421 | met |
-| smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.328 | 0.451 | 0.264 | met |
-| DNL yield, 40 samples at ss (model) | at least 0.95 | | | | not built |
-| model against transistor codes (LSB) | at most 1 | | | | not built |
-| SNDR, near-Nyquist sine (model, stretch) | at least 41 dB | | | | not built |
-| INL in 40 samples (model, stretch) | at most 0.3 LSB | | | | not built |
-| register bench, reset test and flow slack | | | | | not built |
+All 16 inputs convert to their ideal codes at every corner. The StrongARM with one inner precharge
+device left out (`tests/faults/latch_no_precharge.patch`) gives 20 ns at tt, ss and ff in the same
+run, so spec:comparator catches it.
 
-All 16 inputs convert to their ideal codes at every corner.
+The drawn DAC core (`layout/cdac.tcl`, `make layout`) measures 49.98 by 66.36 um, 3317 um2, for the
+6 by 6 array of 4 by 4 um MIM units with its dummy ring, the bit switches, the sampling gates and the
+top-plate reset. `signoff run signoff/cdac.toml` gives no DRC error, an LVS match with the cdac
+schematic, and catches the planted unit swap (`tests/faults/cdac_unit_swap.patch`) by LVS.
 
-The StrongARM with one inner precharge device left out (`tests/faults/latch_no_precharge.patch`) gives
-20 ns at tt, ss and ff in the same run, so spec:comparator catches it.
+![DAC core layout](doc/cdac_layout.png)
+
+Offset. Without mismatch the offset bench reads +0.010, +0.057 and -0.063 LSB at tt, ss and ff,
+and the weights deck on the extracted core puts the DAC's own offset (the reset pedestal that the
+dummy switch leaves) at -0.005, -0.048 and +0.070 LSB. The converter's systematic offset is thus
+under 0.1 LSB at every corner; the converter has no trim.
+
+Reference. vref feeds the string (eight res_high_po segments, 150 kOhm at typical), which draws 8 uA
+at 1.2 V, plus the DAC's switching charge: 12.2 uW from vref at tt is a mean current of 10.2 uA.
+Through a reference source of 50 Ohm, as the benches assume, the string's 8 uA lowers vref by 0.4 mV.
+That is a gain error of -0.033 %, -0.04 LSB at full scale.
+
+Crossings. Each block's shortest bench also runs once at five crossings of the supply, temperature and
+passive ranges (`make crossings`); the table with its failures is in `doc/crossings.md`.
 
 The preamplifier's input-referred noise is an estimate from .noise of the preamplifier alone, with the
-latch as its load: 0.42 mV rms at tt, 0.36 mV at ss and 0.65 mV at ff. It was run in a scratch deck
-outside the project, so it stays open until a bench of the project prints it. The plan aimed below
-0.3 mV, and no row of the specification limits it.
+latch as its load, in a scratch deck outside the project: 0.31 mV rms at tt, 0.30 mV at ss and 0.33 mV
+at ff, against the plan's 0.3 mV aim. No row of the specification limits it, and it stays open until
+a bench of the project prints it.
 
 The sign-off verdict is SIGNOFF OPEN: every row that fails is on the pending list
 (`signoff/pending`), which also names each part of the specification not built yet.
@@ -88,8 +113,8 @@ The sign-off verdict is SIGNOFF OPEN: every row that fails is on the pending lis
 | cdac | `cells/cdac.sch` | 16 active 4 by 4 um MIM units (8, 4, 2, 1 and the termination) and 20 dummies, lvt sampling gates, matched vref and vss switches, top-plate reset NMOS |
 | rstring | `cells/rstring.sch` | eight res_high_po segments (150 kOhm at typical) and an 8:1 lvt mux onto bt, enabled by cnv |
 | bias | `cells/bias.sch` | constant-gm reference with a res_high_po resistor and a start-up branch that turns itself off |
-| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 40/1 um, nfet_01v8 diode loads of 1.5/3 um (gain about 2.4), 10 uA tail mirrored from vbp |
-| latch | `cells/latch.sch` | StrongARM with an nfet_01v8 input pair of 8/0.5 um, all four inner nodes precharged, and a NAND SR latch |
+| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 40/1 um, nfet_01v8 diode loads of 3/3 um (gain about 1.7), 10 uA tail mirrored from vbp |
+| latch | `cells/latch.sch` | StrongARM with an nfet_01v8 input pair of 8/0.5 um and regeneration devices of 4/0.3 um (NMOS) and 2/0.3 um (PMOS), all four inner nodes precharged, and a NAND SR latch |
 | phases | `cells/phases.sch` | interlocked inverter chains that order rst_top, smp, smp_b and cnv, and make lclk |
 | sar_logic | `rtl/sar_logic.sv` | state counter, trial and result registers, tap decoder, output register, reset synchroniser |
 
@@ -116,8 +141,20 @@ make test      # builds everything and runs the project's own tests
 ```
 
 `signoff run signoff/datsplice.toml` runs every bench at the tt, ss and ff corners, the planted faults
-and the checks of the locked limits. `.ci/run` builds from source, runs it, prints the pending list
-and runs the tests.
+and the checks of the locked limits. `signoff run signoff/cdac.toml` checks the drawn DAC core: DRC,
+LVS against the cdac schematic, extraction, the cdac_settle deck on the extraction alone, and the
+planted layout fault. `.ci/run` builds from source, runs both, prints the pending list and runs the
+tests.
+
+Other targets:
+
+```
+make layout             # the DAC core's GDS from layout/cdac.tcl, in build/layout
+make layout-plot        # doc/cdac_layout.png, Magic under Xvfb
+make crossings          # each block's shortest bench at five crossings, into doc/crossings.md
+make weights-mismatch   # 40 mismatch samples of the weights deck at ss, into doc/records
+make schematics         # rewrites the cdac, rstring and phases sheets from their scripts
+```
 
 ## Run times
 
