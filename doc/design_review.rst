@@ -31,14 +31,14 @@ First review
        smp.
      - The convert bench prints the lowest and highest top-plate voltage between each sampling
        instant and the next track phase at every corner, held by the project's rows top_low
-       (at least -0.1 V) and top_high (at most vdda + 0.1 V). In the CI run of commit 21fe94a the range was 0.036 to 1.277 V at tt, 0.026 to 1.298 V at ss and 0.053 to 1.221 V at ff. A copy with the trial loaded at the end of track has not been run yet.
+       (at least -0.1 V) and top_high (at most vdda + 0.1 V). In the sign-off run of commit d9c55d5 (extracted DAC core) the range was 0.087 to 1.231 V at tt, 0.078 to 1.318 V at ss and 0.115 to 1.170 V at ff. A copy with the trial loaded at the end of track has not been run yet.
    * - The comparator deck voided its run on a wrong decision, so the planted StrongARM fault
        could never be caught, and a trim search would void its own runs.
      - serious
      - A wrong or missing decision prints resolve_ns = 20, the whole evaluation window. The raw
        measures are listed in the bench's may_fail.
      - The planted fault (one inner precharge device left out of the StrongARM) is run by
-       ``signoff run`` against spec:comparator. In the CI run of commit 21fe94a the faulty copy gave 20 ns at tt, ss and ff, and the clean circuit resolved in 0.54 to 2.11 ns.
+       ``signoff run`` against spec:comparator. In the sign-off run of commit d9c55d5 the faulty copy gave 20 ns at tt, ss and ff, and the clean circuit resolved in 1.43 to 3.02 ns.
    * - With CORNERS = slow fast the stock flow stops at floorplan on sky130hd, because the
        platform sets no SLOW_LIB_FILES or FAST_LIB_FILES. The kit's Liberty also shows
        temperature inversion, so a single slow and a single fast file miss a worst case.
@@ -52,7 +52,9 @@ First review
      - serious
      - A model sample aims under 20 s in one ngspice process, one vvp call serves all bisections,
        and convert and agree get 60 minutes each.
-     - The CI run of commit 21fe94a took 777 s to build and sign off on 8 cores. Separate single-threaded `signoff sim` runs of commit 56e4284, before the bottom-plate wire loads were added, took 626 s for convert at tt, 716 s at ss and 685 s at ff, and 4.1 s for one comparator run at tt. The model and agree benches are not built yet, so their times are not known.
+     - The sign-off run of commit d9c55d5 took 523 s on 8 cores; its convert runs at tt, ss and ff,
+       each single-threaded with the extracted DAC core, took 500, 514 and 495 s side by side.
+       The model and agree benches are not built yet, so their times are not known.
    * - The convert bench ran 5.2 us, so the 16th code and its valid pulse fell after the run.
      - minor
      - The bench runs 5.4 us. Fewer than 16 codes read prints code_error_lsb = 128.
@@ -64,17 +66,17 @@ First review
      - cnv rises at least 0.2 ns after both smp and smp_b. The gaps are measured at every corner,
        ff (1.98 V, 85 C) being the fastest.
      - The phases bench prints both gaps, held by the project's rows phase_end_gap and
-       phase_convert_gap. In the CI run of commit 21fe94a the shortest gaps were 0.421 ns and 0.264 ns, both at ff. A crossing run at ff with 0 C (`signoff sim --at temp=0` in a scratch configuration, made while the phases cell was designed) gave shorter ones, 0.397 ns and 0.240 ns, because the long delay inverters run faster cold at 1.98 V. That case is recorded in the design notes.
+       phase_convert_gap. In the sign-off run of commit d9c55d5 the shortest gaps were 0.492 ns and 0.342 ns, both at ff. The crossing at ff with 0 C and 1.98 V is now a column of the crossings table (``make crossings``, doc/crossings.md), where they are shorter, because the long delay inverters run faster cold.
    * - The register was budgeted at 25 uW, but its clock pins alone take 23 to 32 uW at 25 MHz.
      - minor
      - The register budget is 40 uW and the convert bench prints vddd power on its own.
-     - The convert bench in the CI run of commit 21fe94a gave 60.1 uW at tt, of which 17.3 uW came from vddd.
+     - The convert bench in the sign-off run of commit d9c55d5 gave 68.7 uW at tt, of which 17.9 uW came from vddd.
    * - Settling was sized on typical values (unit capacitor, string resistance, lvt bins).
      - minor
      - Every time constant is sized at ss with cap high and res high, and the lvt length and width
        limits are kept.
      - The dac_settle bench prints each step's error beside the worst at every corner.
-       The worst error in the CI run of commit 21fe94a was 0.115 mV, for b6 at ss.
+       The worst error in the sign-off run of commit d9c55d5 was 0.93 mV, for the first decision after track at vin = 1.2 V at ff (extracted DAC core); at ss it was 0.50 mV, for a tap step.
 
 Second review
 -------------
@@ -93,17 +95,98 @@ Second review
      - serious
      - settle_us fails unless the final tail current lies in a stated band about its 10 uA design
        value. The bench also ramps the supply in 1 ms and reports the worse of the two ramps.
-     - The startup bench at every corner. The band is 5 to 20 uA. In the CI run of commit 21fe94a the final tail current was 10.07, 7.84 and 13.97 uA at tt, ss and ff, and the worse ramp settled in 0.097 us at ss. A copy of the bias without its start-up branch stayed dead and printed 100 at tt and ss. That copy ran in a scratch configuration outside the project.
+     - The startup bench at every corner. The band is 5 to 20 uA. In the sign-off run of commit d9c55d5 the final tail current was 9.99, 7.75 and 13.88 uA at tt, ss and ff, and the worse ramp settled in 0.096 us at ss. A copy of the bias without its start-up branch stayed dead and printed 100 at tt and ss. That copy ran in a scratch configuration outside the project.
    * - Bit weights taken as raw top-plate steps include the top plate's nonlinear capacitance,
        which cancels at the real thresholds, so the model's DNL at code 64 reads about 0.5 LSB
        wrong.
      - serious
      - The model will measure each weight and tap as the sampled vin that brings the top plate
        back to vcm at the latch instant, and build its thresholds from those.
-     - Not built yet. The rule stands in the model's pending entry.
+     - The weights deck takes every weight and tap step that way, on the extracted core at every
+       corner, and the project's weights row holds the worst within 0.25 LSB (0.041, 0.045 and
+       0.047 LSB at tt, ss and ff in the sign-off run of commit d9c55d5). The model that will read
+       them is not built yet; the rule stands in the model's pending entry.
    * - The model's near-Nyquist SNDR holds no input-tracking error, and no row limits the weak
        region of the sampling gates near mid-range.
      - serious
      - The track deck measures the sampling time constant against vin, and the model will apply
        that input-dependent lag to its sine.
-     - The track deck prints the sampling time constant at vin = 0, 0.6 and 1.2 V: 2.89, 2.97 and 3.12 ns at ss in the CI run of commit 21fe94a. The gates are weakest near 0.85 V (30.5 kOhm at ss), which none of those three inputs reaches yet. The model part is not built yet and stands in the model's pending entry.
+     - The track deck prints the sampling time constant at vin = 0, 0.6, 0.75, 0.85, 0.95 and
+       1.2 V and the largest of them. In the sign-off run of commit d9c55d5 the largest was 1.79,
+       3.72 and 1.32 ns at tt, ss and ff; at ss it falls at 0.85 V, where the gates are weakest.
+       The 40 ns track phase is still 10.7 of those time constants. The model part is not built
+       yet and stands in the model's pending entry.
+
+Third review
+------------
+
+A third review read the plan's sections on mismatch, the crossings, the drawn DAC core and its
+configuration, and CI time, with both locked limit files, the kit's models and the sign-off manual.
+It ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A preamplifier gain of 5 with the pair's well on its source leaves the pair no headroom at
+       ff, 1.98 V, 85 C, where the lvt threshold is lowest and the common source sits lowest.
+     - serious
+     - Headroom is judged at ff as well as at ss. The pair's well is on vdda, which raises its
+       threshold by the body effect and the tail with it. The gain is not fixed; the offset is met
+       by a mix of pair area, gain and latch device area.
+     - The offset bench prints the preamplifier's gain beside the offset at every corner: 1.56 to 1.74 at tt, 1.40 to 1.60 at ss and 1.79 to 1.93 at ff over
+       30 mismatch samples.
+       The same design first put its pair in triode when one side carried the whole tail, which
+       dac_settle caught at tt and ff; the loads were widened (design note "Preamplifier pair in
+       triode slowed the top plate"). In the sign-off run of commit d9c55d5 the comparator resolved 1 mV in 2.03,
+       3.02 and 1.43 ns at tt, ss and ff, dac_settle's worst error was 0.17, 0.50 and 0.93 mV
+       and track's 0.005, 0.57 and 0.001 mV, all against their limits.
+   * - The offset target did not fit the top-plate capacitance budget: a pair with little enough
+       mismatch loads the top plate so much that alpha falls below 0.8 at ff with capacitors low.
+     - serious
+     - The row holds the offset sigma referred to vin at 0.5 LSB (4.7 mV) at every corner, with the
+       mean printed; alpha is held at 0.8 or more at ff with capacitors low, and the unit
+       capacitor grew from 3 by 3 um to 4 by 4 um before it was drawn.
+     - The project's offset row, 30 fixed-seed samples at tt, ss and ff: sigma 0.345, 0.354 and
+       0.340 LSB with means -0.035, 0.011 and -0.109 LSB in the sign-off run of commit d9c55d5. The alpha row
+       from the weights deck on the extracted core: 0.850, 0.865 and 0.827 in the same run
+       (design note "Comparator offset was 1.4 LSB sigma").
+   * - The model would take each bit's raw top-plate step at the latch instant, which includes the
+       top plate's nonlinear capacitance and reads b6 about 0.7 LSB off at ss.
+     - serious
+     - Weights and taps are taken as the sampled vin that returns the top plate to vcm at the latch
+       instant, exactly as the weights deck does, and the model reads them from that deck.
+     - The weights deck runs at every corner on the extracted core (row weights, at most
+       0.25 LSB): 0.041, 0.045 and 0.047 LSB at tt, ss and ff in the sign-off run of commit d9c55d5. ``make weights-mismatch`` records 40 samples at ss. The model
+       is not built yet and stands on the pending list.
+   * - A bottom-plate wire that crosses under the top-plate net couples alike for every bit and
+       so breaks the binary ratios; 0.25 fF on one bit gives -0.29 LSB of DNL while LVS passes.
+     - serious
+     - Bottom-plate wires stay out from under the top-plate net, or every unit carries one
+       identical stub so that the coupling scales 8:4:2:1:1.
+     - The drawn core keeps its bottom-plate tracks beside the units; its extraction gives
+       17.71, 8.92, 4.40, 2.27 and 2.28 fF from the five bottom plates to the top plate, each
+       within 0.09 fF (0.04 LSB) of its share (design note "Bottom-plate coupling of the 4-unit
+       group short by 0.24 fF"). The weights deck on the extracted core covers it in CI.
+   * - CI would take about 290 CPU minutes at the plan's own rates, near 36 minutes on 8 cores.
+     - serious
+     - The weights deck runs without samples in CI, with 40 samples at ss in a make target; the
+       offset bench runs 30 samples aiming under 10 s each; the string fault will aim at a model
+       row without mismatch.
+     - The weights deck runs without samples in CI and ``make weights-mismatch`` runs its 40 ss
+       samples outside it (doc/records/weights-mismatch-ss.txt: worst error 0.029 to 0.072 LSB).
+       The offset bench's 30 samples a corner took 6 to 9 s each, and the whole
+       ``signoff run signoff/datsplice.toml`` on a clean clone of commit d9c55d5 took 523 s on 8
+       cores, with the three convert runs (500, 514 and 495 s, extracted DAC core) side by side.
+       The model and its string fault are not built yet, so their share is not known.
+   * - The locked row of the drawn core was named dac_settle while its bench was cdac_settle, so
+       its figure would never be printed.
+     - minor
+     - The locked row is cdac_settle with the figure cdac_settle.error_mv.
+     - ``signoff run signoff/cdac.toml`` prints cdac_settle: 0.250, 0.944 and 0.290 mV at tt, ss
+       and ff on the extraction of the drawn core at commit d9c55d5, with SIGNOFF PASS and the
+       planted unit swap caught by LVS.

@@ -26,7 +26,7 @@ sampled, so the nonlinear capacitance on the top plate does not bend the transfe
 
 ## Results
 
-The figures come from `signoff run signoff/datsplice.toml` on a clean clone of commit 93c32fc (577 s
+The figures come from `signoff run signoff/datsplice.toml` on a clean clone of commit d9c55d5 (523 s
 on 8 cores), except where a row names another run. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The source
 column says what was simulated: "schematic" is the transistor-level netlist of the xschem sheets and
@@ -35,24 +35,24 @@ Magic layout, with the other cells from their schematics. The model does not exi
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 1.86 | 2.75 | 1.30 | schematic | met |
-| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.206 | 0.499 | 1.601 | extracted core | met |
+| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.03 | 3.02 | 1.43 | schematic | met |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.929 | extracted core | met |
 | sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.005 | 0.568 | 0.001 | extracted core | met |
 | largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core | met |
-| power from vdda, vddd and vref (uW) | at most 150, tt | 68.7 | 53.5 | 96.5 | extracted core | met |
+| power from vdda, vddd and vref (uW) | at most 150, tt | 68.7 | 53.4 | 96.4 | extracted core | met |
 | of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core | |
 | of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core | |
 | bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.096 | 0 | schematic | met |
 | final preamplifier tail current (uA) | 5 to 20 | 9.99 | 7.75 | 13.88 | schematic | met |
-| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.089 | 0.078 | 0.118 | extracted core | met |
-| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.231 | 1.318 | 1.169 | extracted core | met |
+| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.087 | 0.078 | 0.115 | extracted core | met |
+| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.231 | 1.318 | 1.170 | extracted core | met |
 | rst_top to smp at the end of track (ns) | at least 0.3 | 0.641 | 0.955 | 0.492 | schematic | met |
 | smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.417 | 0.580 | 0.342 | schematic | met |
-| comparator offset referred to vin, sigma of 30 samples (LSB) | at most 0.5 | 0.342 | 0.351 | 0.338 | schematic | met |
-| mean of the same 30 samples (LSB) | | -0.037 | 0.006 | -0.111 | schematic | |
-| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.044 | 0.047 | extracted core | met |
-| top-plate divider alpha | at least 0.8 | 0.849 | 0.865 | 0.826 | extracted core | met |
-| DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | CDAC_TT | CDAC_SS | CDAC_FF | extracted core | met |
+| comparator offset referred to vin, sigma of 30 samples (LSB) | at most 0.5 | 0.345 | 0.354 | 0.340 | schematic | met |
+| mean of the same 30 samples (LSB) | | -0.035 | 0.011 | -0.109 | schematic | |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.045 | 0.047 | extracted core | met |
+| top-plate divider alpha | at least 0.8 | 0.850 | 0.865 | 0.827 | extracted core | met |
+| DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | 0.250 | 0.944 | 0.290 | extracted core | met |
 | DNL yield, 40 samples at ss (model) | at least 0.95 | | | | | not built |
 | model against transistor codes (LSB) | at most 1 | | | | | not built |
 | SNDR, near-Nyquist sine (model, stretch) | at least 41 dB | | | | | not built |
@@ -70,9 +70,10 @@ schematic, and catches the planted unit swap (`tests/faults/cdac_unit_swap.patch
 
 ![DAC core layout](doc/cdac_layout.png)
 
-Offset. Without mismatch the offset bench reads +0.010, +0.057 and -0.063 LSB at tt, ss and ff,
-and the weights deck on the extracted core puts the DAC's own offset (the reset pedestal that the
-dummy switch leaves) at -0.005, -0.048 and +0.070 LSB. The converter's systematic offset is thus
+Offset. Without mismatch the offset bench reads +0.010, +0.057 and -0.063 LSB at tt, ss and ff
+(`signoff sim signoff/datsplice.toml offset --corner CORNER --samples 0` on commit d9c55d5), and the
+weights deck on the extracted core puts the DAC's own offset (the reset pedestal that the dummy
+switch leaves) at -0.005, -0.047 and +0.070 LSB in the sign-off run. The converter's systematic offset is thus
 under 0.1 LSB at every corner; the converter has no trim.
 
 Reference. vref feeds the string (eight res_high_po segments, 150 kOhm at typical), which draws 8 uA
@@ -81,10 +82,12 @@ Through a reference source of 50 Ohm, as the benches assume, the string's 8 uA l
 That is a gain error of -0.033 %, -0.04 LSB at full scale.
 
 Crossings. Each block's shortest bench also runs once at five crossings of the supply, temperature and
-passive ranges (`make crossings`); the table with its failures is in `doc/crossings.md`.
+passive ranges (`make crossings`); the table with its failures is in `doc/crossings.md`. Two crossings
+where dac_settle first missed and was mended are kept as the project's rows dac_settle_ff_low_supply
+(ff, 1.62 V, 85 C) and dac_settle_ss_hot (ss, 1.62 V, 85 C), which every sign-off run checks.
 
 The preamplifier's input-referred noise is an estimate from .noise of the preamplifier alone, with the
-latch as its load, in a scratch deck outside the project: 0.31 mV rms at tt, 0.30 mV at ss and 0.33 mV
+latch as its load, in a scratch deck outside the project: 0.32 mV rms at tt, 0.32 mV at ss and 0.34 mV
 at ff, against the plan's 0.3 mV aim. No row of the specification limits it, and it stays open until
 a bench of the project prints it.
 
@@ -158,14 +161,12 @@ make schematics         # rewrites the cdac, rstring and phases sheets from thei
 
 ## Run times
 
-Measured on this project's 8-core machine with one thread per ngspice run. The single runs are
-`signoff sim` runs of commit 56e4284, before the bottom-plate wire loads were added to the netlist.
+Measured on this project's 8-core machine with one thread per ngspice run.
 
 | run | time |
 |---|---|
-| `.ci/run` on a clean clone, build and sign-off | 777 s (about 13 minutes, against a 25-minute aim) |
-| convert bench at tt, single thread (`signoff sim signoff/datsplice.toml convert --corner tt`) | 626 s (the plan aims under 600 s) |
-| convert bench at ss and at ff, single thread | 716 s and 685 s |
-| one comparator run at tt | 4.1 s |
+| `signoff run signoff/datsplice.toml` on a clean clone of commit d9c55d5 | 523 s |
+| convert bench with the extracted DAC core, in that run, tt, ss and ff side by side | 500 s, 514 s and 495 s |
+| offset bench, one mismatch sample, in the same run | 6 to 9 s |
 
-The convert bench dominates CI. Its three corners run side by side.
+The convert bench dominates CI. Its three corners run side by side, beside the other benches.

@@ -8,6 +8,6 @@ Fix: a dummy NMOS with its source and drain on the top plate, gated by the inver
 
 The drawn core adds wiring between rst_top and top (1.8 fF against 0.8 fF from rst_b in the first extraction), and with the half-width dummy the extracted core read -0.31, -0.25 and -0.36 LSB. The dummy was therefore sized on the extraction: 1.9 um gave -0.045 LSB at tt, and 2.1 um gives 0.003, -0.045 and 0.111 LSB at tt, ss and ff (`signoff sim signoff/datsplice.toml weights --corner CORNER` with the cdac's layout key). alpha fell from 0.946 to 0.940 at tt. On the schematic alone the 2.1 um dummy overcompensates, so the schematic is no longer the reference for this offset.
 
-With the comparator redesigned for offset (a 40/1 um preamplifier pair), the same runs read offset_dac_lsb -0.006, -0.048 and 0.066 LSB at tt, ss and ff, and alpha 0.849, 0.865 and 0.824.
+With the comparator redesigned for offset (a 40/1 um preamplifier pair), the sign-off run of commit d9c55d5 reads offset_dac_lsb -0.005, -0.047 and 0.070 LSB at tt, ss and ff, and alpha 0.850, 0.865 and 0.827.
 
 The string's 8 uA through the reference's 50 Ohm source lowers vref by 0.4 mV. That is a gain error, not an offset, and shows as -0.020 LSB on b6 in the same runs.
