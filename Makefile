@@ -54,12 +54,13 @@ layout-plot: build/layout/cdac.gds layout/plot.tcl
 
 # MISMATCH RECORDS
 # Forty fixed-seed samples of the weights deck at ss, kept with the command that made them
+WEIGHTS_MISMATCH := signoff sim signoff/datsplice.toml weights --corner ss --samples 40
 weights-mismatch: all
 	@mkdir -p doc/records
-	signoff sim signoff/datsplice.toml weights --corner ss --samples 40 -j $$(nproc) --out build/weights-mismatch \
+	$(WEIGHTS_MISMATCH) -j $$(nproc) --out build/weights-mismatch \
 		> build/weights-mismatch.log 2>&1 || { cat build/weights-mismatch.log; exit 1; }
 	{ echo "Written by make weights-mismatch on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)."; \
-	  echo "Command: signoff sim signoff/datsplice.toml weights --corner ss --samples 40 (schematic unless the cdac has its layout key)."; \
+	  echo "Command: $(WEIGHTS_MISMATCH) (schematic unless the cdac has its layout key)."; \
 	  echo; grep -E '^(weights|row)' build/weights-mismatch.log; } > doc/records/weights-mismatch-ss.txt
 	@grep -q 'weights ss mismatch:' doc/records/weights-mismatch-ss.txt
 

@@ -6,65 +6,7 @@ if {$argc != 1 || ![string match *.sch [lindex $argv 0]]} {
 }
 set output [lindex $argv 0]
 
-# SHEET PRIMITIVES
-set lines {}
-set labels 0
-
-proc emit {text} {
-    lappend ::lines $text
-}
-
-# A polyline, one segment a corner
-proc wire {args} {
-    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
-        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
-        emit "N $x1 $y1 $x2 $y2 {}"
-    }
-}
-
-proc note {x y text {size 0.2}} {
-    emit "T {$text} $x $y 0 0 $size $size {}"
-}
-
-# A lab_pin joins nets by name, a lab_wire only names the wire it sits on
-proc label {x y net {flip 0} {symbol lab_pin}} {
-    emit "C {$symbol.sym} $x $y 0 $flip {name=l[incr ::labels] lab=$net}"
-}
-
-proc netname {x y net} {
-    label $x $y $net 0 lab_wire
-}
-
-# Runs a short wire from a pin and labels its end
-proc tie {pin net {dx 30} {dy 0}} {
-    lassign $pin x y
-    set x2 [expr {$x + $dx}]
-    set y2 [expr {$y + $dy}]
-    wire $x $y $x2 $y2
-    label $x2 $y2 $net [expr {$dx > 0}]
-}
-
-proc mos {kind name width length x y reason} {
-    emit "C {sky130_fd_pr/$kind.sym} $x $y 0 0 {name=$name
-W=$width
-L=$length
-nf=1
-mult=1
-ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
-pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
-as=\"'int((nf+2)/2) * W/nf * 0.29'\"
-ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
-nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
-sa=0 sb=0 sd=0
-model=$kind
-spiceprefix=X
-}"
-    note [expr {$x + 70}] [expr {$y - 55}] $reason 0.16
-    set edge [expr {$x + 20}]
-    set drain [expr {[string match n* $kind] ? $y - 30 : $y + 30}]
-    return [dict create d [list $edge $drain] g [list [expr {$x - 20}] $y] \
-        s [list $edge [expr {2 * $y - $drain}]] b [list $edge $y]]
-}
+source [file join [file dirname [info script]] sheet_primitives.tcl]
 
 proc mim {name x y} {
     emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}"
@@ -228,18 +170,24 @@ foreach {bit count} {6 8 5 4 4 2 3 1} {
     incr x 1400
 }
 
+# A minimum logic inverter at x, input net named on the left; its output is the drain node at
+# (x + 20, 220), which the caller wires on
+proc logic_inverter {x in pname nname} {
+    set p [mos pfet_01v8 $pname 0.84 0.15 $x 100 "logic minimum"]
+    set n [mos nfet_01v8 $nname 0.42 0.15 $x 340 "logic minimum"]
+    tie [dict get $p s] vdda 0 -30
+    tie [dict get $p b] vdda
+    tie [dict get $n s] vss 0 30
+    tie [dict get $n b] vss
+    wire {*}[dict get $p g] [expr {$x - 60}] 100 [expr {$x - 60}] 220 [expr {$x - 60}] 340 {*}[dict get $n g]
+    wire [expr {$x - 60}] 220 [expr {$x - 100}] 220
+    label [expr {$x - 100}] 220 $in
+    wire {*}[dict get $p d] [expr {$x + 20}] 220 {*}[dict get $n d]
+}
+
 # CNV INVERTER, TERMINATION GATE, TOP PLATE RESET
 note $x -200 "cnv inverter, termination sampling gate, top plate reset" 0.4
-set cp [mos pfet_01v8 Mcnvp 0.84 0.15 $x 100 "logic minimum"]
-set cn [mos nfet_01v8 Mcnvn 0.42 0.15 $x 340 "logic minimum"]
-tie [dict get $cp s] vdda 0 -30
-tie [dict get $cp b] vdda
-tie [dict get $cn s] vss 0 30
-tie [dict get $cn b] vss
-wire {*}[dict get $cp g] [expr {$x - 60}] 100 [expr {$x - 60}] 220 [expr {$x - 60}] 340 {*}[dict get $cn g]
-wire [expr {$x - 60}] 220 [expr {$x - 100}] 220
-label [expr {$x - 100}] 220 cnv
-wire {*}[dict get $cp d] [expr {$x + 20}] 220 {*}[dict get $cn d]
+logic_inverter $x cnv Mcnvp Mcnvn
 wire [expr {$x + 20}] 220 [expr {$x + 100}] 220
 label [expr {$x + 100}] 220 cnv_b 1
 
@@ -268,16 +216,7 @@ tie [dict get $reset b] vss
 # and overlap feedthrough and the rst_top wiring's coupling, which otherwise leave the top plate
 # 3 mV low in the extracted core. Its width was set on that extraction, not on this sheet.
 incr x 400
-set rp [mos pfet_01v8 Mrstinvp 0.84 0.15 $x 100 "logic minimum"]
-set rn [mos nfet_01v8 Mrstinvn 0.42 0.15 $x 340 "logic minimum"]
-tie [dict get $rp s] vdda 0 -30
-tie [dict get $rp b] vdda
-tie [dict get $rn s] vss 0 30
-tie [dict get $rn b] vss
-wire {*}[dict get $rp g] [expr {$x - 60}] 100 [expr {$x - 60}] 220 [expr {$x - 60}] 340 {*}[dict get $rn g]
-wire [expr {$x - 60}] 220 [expr {$x - 100}] 220
-label [expr {$x - 100}] 220 rst_top
-wire {*}[dict get $rp d] [expr {$x + 20}] 220 {*}[dict get $rn d]
+logic_inverter $x rst_top Mrstinvp Mrstinvn
 wire [expr {$x + 20}] 220 [expr {$x + 200}] 220
 netname [expr {$x + 100}] 220 rst_b
 
@@ -289,13 +228,4 @@ tie [dict get $dummy s] top 0 30
 tie [dict get $dummy b] vss
 
 # OUTPUT
-if {[catch {
-    set channel [open $output w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-    puts $channel [join $lines \n]
-    close $channel
-} message]} {
-    puts stderr "cdac_sheet: cannot write $output: $message"
-    exit 1
-}
+write_sheet $output cdac_sheet

@@ -1,4 +1,5 @@
 #!/usr/bin/env tclsh
+# NMOS reasons go under the device in this sheet, clear of the chain's wire (the last argument of mos)
 
 if {$argc != 1 || ![string match *.sch [lindex $argv 0]]} {
     puts stderr "usage: tclsh cells/phases_sheet.tcl OUTPUT.sch"
@@ -6,75 +7,14 @@ if {$argc != 1 || ![string match *.sch [lindex $argv 0]]} {
 }
 set output [lindex $argv 0]
 
-# SHEET PRIMITIVES
-set lines {}
-set labels 0
-
-proc emit {text} {
-    lappend ::lines $text
-}
-
-# A polyline, one segment a corner
-proc wire {args} {
-    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
-        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
-        emit "N $x1 $y1 $x2 $y2 {}"
-    }
-}
-
-proc note {x y text {size 0.2}} {
-    emit "T {$text} $x $y 0 0 $size $size {}"
-}
-
-# A lab_pin joins nets by name, a lab_wire only names the wire it sits on
-proc label {x y net {flip 0} {symbol lab_pin}} {
-    emit "C {$symbol.sym} $x $y 0 $flip {name=l[incr ::labels] lab=$net}"
-}
-
-proc netname {x y net} {
-    label $x $y $net 0 lab_wire
-}
-
-# Runs a short wire from a pin and labels its end
-proc tie {pin net {dx 30} {dy 0}} {
-    lassign $pin x y
-    set x2 [expr {$x + $dx}]
-    set y2 [expr {$y + $dy}]
-    wire $x $y $x2 $y2
-    label $x2 $y2 $net [expr {$dx > 0}]
-}
-
-proc mos {kind name width length x y reason} {
-    emit "C {sky130_fd_pr/$kind.sym} $x $y 0 0 {name=$name
-W=$width
-L=$length
-nf=1
-mult=1
-ad=\"'int((nf+1)/2) * W/nf * 0.29'\"
-pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"
-as=\"'int((nf+2)/2) * W/nf * 0.29'\"
-ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"
-nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"
-sa=0 sb=0 sd=0
-model=$kind
-spiceprefix=X
-}"
-    # NMOS reasons go under the device, clear of the chain's wire
-    set above [string match p* $kind]
-    note [expr {$x + 70}] [expr {$above ? $y - 55 : $y + 40}] $reason 0.16
-    set edge [expr {$x + 20}]
-    set drain [expr {[string match n* $kind] ? $y - 30 : $y + 30}]
-    return [dict create d [list $edge $drain] g [list [expr {$x - 20}] $y] \
-        s [list $edge [expr {2 * $y - $drain}]] b [list $edge $y]]
-}
-
+source [file join [file dirname [info script]] sheet_primitives.tcl]
 
 # PMOS above NMOS, input joined on the left, output named at the drains
 proc inverter {x y out nmos pmos} {
     lassign $nmos nname nwidth nlength nreason
     lassign $pmos pname pwidth plength preason
     set p [mos pfet_01v8 $pname $pwidth $plength $x [expr {$y - 60}] $preason]
-    set n [mos nfet_01v8 $nname $nwidth $nlength $x [expr {$y + 60}] $nreason]
+    set n [mos nfet_01v8 $nname $nwidth $nlength $x [expr {$y + 60}] $nreason 1]
     tie [dict get $p s] vdda 0 -30
     tie [dict get $p b] vdda
     tie [dict get $n s] vss 0 30
@@ -114,8 +54,8 @@ set x 400
 link 0 $x 0
 set pcnv [mos pfet_01v8 MPrst_cnv 1.68 0.15 $x -180 "series pair, rst_top rises only once cnv has fallen"]
 set ptrk [mos pfet_01v8 MPrst_trk 1.68 0.15 $x -60 "series pair, twice width for the stack"]
-set ntrk [mos nfet_01v8 MNrst_trk 0.42 0.15 $x 60 "drops rst_top first as trk falls, load one 0.9 um gate"]
-set ncnv [mos nfet_01v8 MNrst_cnv 0.42 0.15 [expr {$x + 200}] 60 "holds rst_top low while cnv is high"]
+set ntrk [mos nfet_01v8 MNrst_trk 0.42 0.15 $x 60 "drops rst_top first as trk falls, load one 0.9 um gate" 1]
+set ncnv [mos nfet_01v8 MNrst_cnv 0.42 0.15 [expr {$x + 200}] 60 "holds rst_top low while cnv is high" 1]
 tie [dict get $pcnv s] vdda 0 -30
 tie [dict get $pcnv b] vdda
 tie [dict get $ptrk b] vdda
@@ -164,8 +104,8 @@ note [expr {$x - 60}] -400 "cnv gate and driver" 0.4
 link $previous $x 0
 set plate [mos pfet_01v8 MPcnv_late 0.84 0.15 $x -60 "parallel pull-up"]
 set ptrk [mos pfet_01v8 MPcnv_trk 0.84 0.15 [expr {$x + 200}] -60 "ends cnv straight from trk, first event at track start"]
-set nlate [mos nfet_01v8 MNcnv_late 0.84 0.15 $x 60 "series pair, the late input next to the output"]
-set ntrk [mos nfet_01v8 MNcnv_trk 0.84 0.15 $x 180 "series pair, twice width for the stack"]
+set nlate [mos nfet_01v8 MNcnv_late 0.84 0.15 $x 60 "series pair, the late input next to the output" 1]
+set ntrk [mos nfet_01v8 MNcnv_trk 0.84 0.15 $x 180 "series pair, twice width for the stack" 1]
 foreach device [list $plate $ptrk] {
     tie [dict get $device s] vdda 0 -30
     tie [dict get $device b] vdda
@@ -211,13 +151,4 @@ foreach {out nmos pmos} {
 }
 
 # OUTPUT
-if {[catch {
-    set channel [open $output w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-    puts $channel [join $lines \n]
-    close $channel
-} message]} {
-    puts stderr "phases_sheet: cannot write $output: $message"
-    exit 1
-}
+write_sheet $output phases_sheet

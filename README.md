@@ -124,7 +124,7 @@ The sign-off verdict is SIGNOFF OPEN: every row that fails is on the pending lis
 bias, preamp and latch are drawn by hand in xschem, with each sub-circuit in a labelled box, the
 reason for each size beside its device and the typical operating point beside the branch. The
 regular sheets, cdac, rstring and phases, are written by a short script each beside the sheet
-(`cells/*_sheet.tcl`); `make schematics` rewrites them, and a test checks that the committed sheets
+(`cells/*_sheet.tcl`, which share the drawing primitives of `cells/sheet_primitives.tcl`); `make schematics` rewrites them, and a test checks that the committed sheets
 equal what the scripts write. Yosys maps the register to
 sky130_fd_sc_hd (`scripts/synth.tcl`), and `scripts/gate_spice.tcl` writes the gate netlist as a SPICE
 subcircuit with the pin order of the kit's cell netlists. `netlist/datsplice.spice` is hand-written
