@@ -5,7 +5,7 @@ CELLS := cdac rstring bias preamp latch phases
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cells logic layout convert test clean crossings weights-mismatch
+.PHONY: all cells logic layout convert test clean crossings weights-mismatch trial-copy datasheet flow flow-plot
 all: cells logic layout
 
 # SCHEMATICS
@@ -27,15 +27,23 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@
 
 # REGISTER
-logic: build/cells/sar_logic.spice
+logic: build/logic/sar_logic.v build/cells/sar_logic.spice
 
-build/logic/sar_logic.v: rtl/sar_logic.sv scripts/synth.tcl
-	@mkdir -p build/logic
-	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+# One Yosys run writes the gate netlist and its SPICE view
+build/logic/sar_logic.v build/cells/sar_logic.spice &: rtl/sar_logic.sv scripts/synth.tcl $(CELL_SPICE)
+	@mkdir -p build/logic build/cells
+	PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl -- \
+		rtl/sar_logic.sv build/logic/sar_logic.v build/cells/sar_logic.spice
 
-build/cells/sar_logic.spice: build/logic/sar_logic.v scripts/gate_spice.tcl
-	@mkdir -p build/cells
-	tclsh scripts/gate_spice.tcl build/logic/sar_logic.v $(CELL_SPICE) $@
+# REGISTER FLOW
+# The kit's stock OpenROAD flow and the slack at the four Liberty corners
+flow:
+	tclsh flow/run.tcl
+
+# OpenROAD draws only with a display, so it runs under Xvfb from Debian's xvfb
+flow-plot:
+	command -v xvfb-run >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y xvfb xauth; }
+	xvfb-run -a openroad -exit -no_init flow/plot.tcl </dev/null
 
 # LAYOUT
 layout: build/layout/cdac.gds
@@ -68,6 +76,30 @@ weights-mismatch: all
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges
 crossings: all
 	tclsh scripts/crossings.tcl
+
+# FIRST TRIAL AT THE END OF TRACK
+# The convert bench on a copy whose register loads the MSB trial at the edge that ends track,
+# at tt and at ff, where the top-plate reset NMOS leaks most once the top plate falls below ground
+TRIAL_COPY := build/trial-copy
+trial-copy:
+	rm -rf $(TRIAL_COPY) && mkdir -p $(TRIAL_COPY)
+	tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(TRIAL_COPY)
+	cd $(TRIAL_COPY) && patch -p1 < tests/cases/trial_at_track_end.patch && $(MAKE) all
+	cd $(TRIAL_COPY) && for corner in tt ff; do \
+		signoff sim signoff/datsplice.toml convert --corner $$corner --out build/convert-$$corner \
+			> build/convert-$$corner.log 2>&1 & done; wait
+	@mkdir -p doc/records
+	{ echo "Written by make trial-copy on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)."; \
+	  echo "The convert bench on a copy patched with tests/cases/trial_at_track_end.patch (extracted DAC core)."; \
+	  for corner in tt ff; do echo; grep -E '^(convert|row)' $(TRIAL_COPY)/build/convert-$$corner.log; done; } > doc/records/trial-copy.txt
+	@grep -q 'convert ff:' doc/records/trial-copy.txt
+
+# DATASHEET
+# Plots from the run folders of the last sign-off run, drawn by Debian's gnuplot-nox
+DATASHEET_RUN ?= build/signoff/datsplice/spec
+datasheet:
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc build/datasheet
 
 # MAIN JOB
 convert: all

@@ -77,7 +77,7 @@ clclk lclk 0 2f
 
 .control
 set num_threads=1
-save v(top) v(vcm) v(lclk) v(supply) v(reference_source)
+save v(top) v(vcm) v(bt) v(lclk) v(supply) v(reference_source)
 
 * PATTERNS
 * Each run samples vin at the pattern's nominal threshold and reads the top plate at the latch
@@ -89,6 +89,7 @@ let pattern_b3 = vector(13) * 0
 let pattern_tap = vector(13) * 0
 let nominal = vector(13) * 0
 let equivalent = vector(13) * 0
+let termination = vector(13) * 0
 let pattern_b6[1] = 1
 let nominal[1] = 64
 let pattern_b5[2] = 1
@@ -154,10 +155,13 @@ while run <= 11
   meas tran latch_instant when v(lclk)=$half_text rise=1 from=25n
   meas tran top_latch find v(top) at=latch_instant
   meas tran common_latch find v(vcm) at=latch_instant
+  meas tran bt_latch find v(bt) at=latch_instant
   let residual = top_latch - common_latch
   set residual_text = "$&residual"
+  set bt_text = "$&bt_latch"
   setplot const
   let equivalent[run] = applied + $residual_text/alpha
+  let termination[run] = $bt_text
   let run = run + 1
 end
 
@@ -192,5 +196,11 @@ let error_lsb = (worst + bits + abs(worst - bits))/2
 print alpha offset_dac_lsb error_b6_lsb error_b5_lsb error_b4_lsb error_b3_lsb
 print error_tap1_lsb error_tap2_lsb error_tap3_lsb error_tap4_lsb error_tap5_lsb error_tap6_lsb error_tap7_lsb
 print error_lsb
+
+* TERMINATION LEVELS
+* bt at the latch instant with taps 0 and 7, from which the model takes the termination weight
+let bt_zero_v = termination[0]
+let bt_top_v = termination[11]
+print bt_zero_v bt_top_v
 .endc
 .end

@@ -1,0 +1,6 @@
+create_clock -name clk -period 40 [get_ports clk]
+set_input_delay -clock clk 20 [get_ports a]
+set_input_delay -clock clk 0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+set_output_delay -clock clk -max 39.8 [get_ports q]
+set_output_delay -clock clk -min 0 [get_ports q]
