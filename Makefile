@@ -89,7 +89,7 @@ trial-copy:
 		signoff sim signoff/datsplice.toml convert --corner $$corner --out build/convert-$$corner \
 			> build/convert-$$corner.log 2>&1 & done; wait
 	@mkdir -p doc/records
-	{ echo "Written by make trial-copy on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)."; \
+	{ echo "Written by make trial-copy on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ', with uncommitted changes')."; \
 	  echo "The convert bench on a copy patched with tests/cases/trial_at_track_end.patch (extracted DAC core)."; \
 	  for corner in tt ff; do echo; grep -E '^(convert|row)' $(TRIAL_COPY)/build/convert-$$corner.log; done; } > doc/records/trial-copy.txt
 	@grep -q 'convert ff:' doc/records/trial-copy.txt
@@ -97,9 +97,10 @@ trial-copy:
 # DATASHEET
 # Plots from the run folders of the last sign-off run, drawn by Debian's gnuplot-nox
 DATASHEET_RUN ?= build/signoff/datsplice/spec
+DATASHEET_NAME ?= $(DATASHEET_RUN)
 datasheet:
 	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
-	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc build/datasheet
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) doc build/datasheet "$(DATASHEET_NAME)"
 
 # MAIN JOB
 convert: all

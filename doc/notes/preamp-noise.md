@@ -7,3 +7,5 @@ Cause: the diode-connected loads give a wide output bandwidth, and .noise integr
 Fix: one 3 by 3 um MIM unit across outp and outn sets the bandwidth near 100 MHz and brings the estimate to 0.42 mV rms at tt, 0.36 mV at ss and 0.65 mV at ff. That is still above the plan's 0.3 mV aim. The figure is an estimate from .noise of the preamplifier with the latch as its load, divided by its DC gain. It leaves out the latch's own noise, and was run in a scratch deck outside the project. At 9.375 mV a step it is below 0.07 LSB rms, and no row of the specification limits it.
 
 With the preamplifier redesigned for offset (pair 40/1 um, regular nfet_01v8 loads of 3/3 um, gain 1.65 at tt) and the larger StrongARM as its load, the same estimate is 0.32 mV rms at tt (0.54 mV at the outputs over a DC gain of 1.65), 0.32 mV at ss (0.48 mV over 1.51) and 0.34 mV at ff (0.63 mV over 1.86), a little above the plan's 0.3 mV aim. With the first loads of 1.5/3 um (gain 2.4) it was 0.26 mV at tt; the loads were widened so that the pair stays saturated when one side carries the whole tail (see "Preamplifier pair in triode slowed the top plate"). At 9.375 mV a step it is below 0.04 LSB rms. The scratch deck needs `set ng_nomodcheck`, as the sign-off command's runs have it: without it the kit's model check stops an operating point at ss on the bias's 0.42/20 um start-up PMOS (Pclm negative at 0 C).
+
+The estimate now has a bench of the project, benches/noise.sp, which the sign-off run and the model's block runs both use: 0.325, 0.316 and 0.343 mV rms at tt, ss and ff without mismatch (`signoff sim` on the schematic at commit 56544e3 with the noise deck of commit 9fbd06c). The aim of 0.3 mV is not a row, and the figure stays a little above it. The model adds it, divided by alpha, as Gaussian noise at each decision; in the sine it costs about 0.1 dB of SNDR.

@@ -1,0 +1,169 @@
+# Datsplice datasheet
+
+Datsplice is a 7-bit successive-approximation ADC for one channel of an X-ray readout chip in
+SKY130. It samples a single-ended input of 0 to 1.2 V once every eight clocks of 25 MHz
+(3.125 MS/s) and works from a 1.62 to 1.98 V supply over 0 to 85 C. The DAC is split: a 4-bit
+array of MIM capacitors (8, 4, 2 and 1 units) and a 1-unit termination capacitor whose bottom
+plate is driven by a 3-bit res_high_po string. The input is sampled on the bottom plates, and a
+PMOS-input preamplifier with a StrongARM latch makes each decision. The converter has no trim.
+
+```
+ vin --+                       vcm --+--------------------+
+       |                             | rst_top            | inn
+ +-----v--------------------------+  |                    |
+ | cdac                           |  |                    |
+ |  8 Cu  4 Cu  2 Cu  1 Cu  1 Cu  ---top-------------> preamp ---> latch ---> cmp
+ |  b6    b5    b4    b3    bt    |          inp     (vbp from bias)  ^ lclk
+ +--------------------------------+       bt <------- rstring <-- sel7..sel0, cnv
+    ^ b6..b3, smp, smp_b, cnv, rst_top                  ^ vref
+ phases <-- clk, trk             sar_logic <-- clk, rst_n, cmp
+    '--> lclk                       '--> trk, b6..b3, sel7..sel0, d6..d0, valid
+```
+
+The output code is floor(vin / LSB) with LSB = vref / 128 = 9.375 mV. At every decision
+threshold the top plate is back at vcm, where it was sampled, so the nonlinear capacitance on the
+top plate does not bend the transfer.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdda | supply | analog supply, 1.62 to 1.98 V |
+| vddd | supply | logic supply, same range, a separate pin |
+| vss | ground | the only ground |
+| vref | input | 1.2 V reference, about 10 uA mean load |
+| vcm | input | 0.6 V common mode |
+| vin | input | 0 to 1.2 V, sampled onto 16 units of the DAC |
+| clk | input | 25 MHz, about 50 % duty |
+| rst_n | input | asynchronous reset, low active, released through a two-stage synchroniser |
+| d6..d0 | output | code of the last conversion, changes at the rising edge that ends it |
+| valid | output | high for the clock after d changes |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| vdda, vddd | 1.62 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 85 | C |
+| vref | | 1.2 | | V |
+| vcm | | 0.6 | | V |
+| vin | 0 | | 1.2 | V |
+| clk | | 25 | | MHz |
+| source impedance of vin, as simulated | | 1 | | kOhm |
+| source impedance of vref, vcm, as simulated | | 50, 200 | | Ohm |
+
+## Timing of a conversion
+
+A conversion takes eight clocks. Clock 0 tracks, and clocks 1 to 7 decide bits 6 to 0. The
+input is sampled when rst_top falls after the rising edge that ends track. Each bit decision is
+made by the latch at the falling clock edge and taken by the register at the next rising edge.
+
+| event | clock edge |
+|---|---|
+| register loads the MSB trial (1000, tap 0) | rising edge that starts track |
+| sampling instant | rising edge that ends track, through the phases chain |
+| latch decision of bit 6 .. bit 0 | falling edges of clocks 1 .. 7 |
+| d changes, valid rises | rising edge that ends clock 7, which starts the next track |
+| valid falls | next rising edge |
+
+The latency from the sampling edge to a new code is seven clocks (280 ns). After rst_n rises the
+first track phase lasts until the synchroniser has released the register, two clocks later.
+
+## Results
+
+Every figure below comes from `signoff run signoff/datsplice.toml` on a clean clone of commit
+9fbd06c (SIGNOFF PASS, 1343 s with the build on 8 cores), unless its row says otherwise. The
+corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V,
+85 C, resistors and capacitors low). The source column says what was simulated. "Schematic" is the
+transistor netlist of the xschem sheets and the register's gate netlist. "Extracted core" means
+the converter with the DAC core (cdac) extracted from its Magic layout and every other block from
+its schematic. "Model" is the real-number SystemVerilog model, whose weights, taps, offset, noise
+and sampling lag come from block runs of the same corner and sample on the extracted core.
+
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| code error of the 16 stepped inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core |
+| model codes against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core |
+| DNL without mismatch (LSB) | at most 0.5 | 0.038 | 0.045 | 0.045 | model |
+| INL without mismatch (LSB) | | 0.032 | 0.072 | 0.035 | model |
+| DNL yield, 40 mismatch samples within 0.5 LSB | at least 0.95 | | 1.00 (40 of 40) | | model |
+| worst DNL of the 40 samples (LSB) | | | 0.114 | | model |
+| worst INL of the 40 samples (LSB) | at most 0.3 | | 0.116 | | model |
+| SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.56 | 43.22 | 43.50 | model |
+| SNDR over the 40 samples (dB) | | | 43.10 to 43.61 | | model |
+| ENOB (bits) | | 6.94 | 6.89 | 6.93 | model |
+| offset before trim, comparator alone: mean of 30 samples (LSB) | | -0.035 | 0.011 | -0.109 | schematic |
+| offset before trim, comparator alone: sigma of 30 samples (LSB) | at most 0.5 | 0.345 | 0.354 | 0.340 | schematic |
+| offset of the transfer without mismatch (LSB) | | 0.005 | 0.052 | -0.072 | model |
+| gain error of the transfer (%) | | -0.036 | -0.035 | -0.040 | model |
+| comparator input noise, estimate from .noise (mV rms) | | 0.325 | 0.316 | 0.343 | schematic |
+| the same referred to vin (LSB rms) | | 0.041 | 0.039 | 0.044 | schematic |
+| power, all supplies (uW) | at most 150 at tt | 68.7 | 53.4 | 96.3 | extracted core |
+| of which vdda (uW) | | 38.6 | 28.1 | 58.1 | extracted core |
+| of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core |
+| of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core |
+| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.03 | 3.02 | 1.43 | schematic |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.929 | extracted core |
+| sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.005 | 0.568 | 0.001 | extracted core |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.045 | 0.047 | extracted core |
+| top-plate divider alpha | at least 0.8 | 0.850 | 0.865 | 0.827 | extracted core |
+| bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.096 | 0 | schematic |
+
+Offset is given before trim. The comparator's offset sigma of about 0.35 LSB (3.3 mV) is the
+spread that a part shows, because the converter has no trim. Over the 30 samples at each corner it
+ranged from -1.07 to +0.59 LSB. The transfer's own offset without mismatch is the reset
+pedestal that the DAC keeps, under 0.1 LSB. A positive offset reads high.
+
+The noise is an estimate from .noise of the preamplifier, with the StrongARM's inputs as its
+load: the output noise from 1 kHz to 100 GHz divided by the low-frequency gain. ngspice has no
+periodic noise analysis, so the latch's own noise and the sampled kT/C noise (about 0.12 mV rms
+on 16 units) are not in it. The model adds the estimate, referred to vin, as Gaussian noise at each
+decision of the sine. It is about 0.04 LSB rms.
+
+The register (sar_logic) goes through the kit's stock OpenROAD flow on sky130hd at a 40 ns clock
+in the same run. It routes with no violation, on a die of 64.9 by 64.9 um with 1160 um2 of cells.
+With a 5 % derate its worst setup or hold slack is 0.134 ns over ss_n40C_1v60 and ss_100C_1v60
+and 0.113 ns over ff_100C_1v95 and ff_n40C_1v95. The port budgets count from the registers' mean
+clock arrival. Its Icarus bench finds no failure in 492 conversions around the ideal model, and
+the reset test finds no unknown output after the synchroniser releases.
+
+The drawn DAC core measures 49.98 by 66.36 um (3317 um2). `signoff run signoff/cdac.toml` finds
+no DRC error and an LVS match, and its top plate settles to 0.250, 0.944 and 0.290 mV at tt, ss
+and ff (run at commit d9c55d5).
+
+## Plots
+
+The plots are drawn by `make datasheet` from the data that the benches wrote in the sign-off run
+above. Each says in its title that it is generated and from which run.
+
+![DNL and INL of the worst sample at ss](datasheet_linearity.png)
+
+DNL and INL against code for the sample at ss with the largest DNL (sample 34 of 40, model). The
+step at the MSB (codes 63 to 64) is the largest.
+
+![Spectrum of the near-Nyquist sine](datasheet_spectrum.png)
+
+Spectrum of 1024 samples of a 509-cycle sine at tt (model, noise on).
+
+![Top plate during one conversion](datasheet_transient.png)
+
+Top plate during the track of 1.195 V after a code of 0 and its conversion, at tt (converter with
+the extracted DAC core, from the convert bench). rst_top holds the top plate at vcm in track, and
+each bit step then halves the distance to vcm.
+
+![DAC core layout](cdac_layout.png)
+
+![Register after routing](sar_logic_routed.png)
+
+## Not measured
+
+- SNDR, DNL and INL on transistors: they come from the model alone, which the 16-input bench
+  compares with the transistors code for code.
+- The latch's own noise, the sampled kT/C noise and any noise in transient simulation.
+- The layout of the string, the comparator, the phases and the whole converter, so no converter
+  area and no extracted figure for those blocks. The register's netlist in the converter benches
+  is the synthesised one, without its clock tree.
+- Supply and reference rejection, a reference source other than 50 Ohm, clock jitter, input
+  frequencies other than the one sine, and metastability rates.
+- Mismatch at tt and ff for the linearity, which is judged at ss only, and process corners other
+  than tt, ss and ff (the crossings of `make crossings` cover the block benches once, outside CI).
