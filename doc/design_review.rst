@@ -31,7 +31,15 @@ First review
        smp.
      - The convert bench prints the lowest and highest top-plate voltage between each sampling
        instant and the next track phase at every corner, held by the project's rows top_low
-       (at least -0.1 V) and top_high (at most vdda + 0.1 V). In the sign-off run of commit d9c55d5 (extracted DAC core) the range was 0.087 to 1.231 V at tt, 0.078 to 1.318 V at ss and 0.115 to 1.170 V at ff. A copy with the trial loaded at the end of track has not been run yet.
+       (at least -0.1 V) and top_high (at most vdda + 0.1 V). In the sign-off run of commit d9c55d5 (extracted DAC core) the range was 0.087 to 1.231 V at tt, 0.078 to 1.318 V at ss and 0.115 to 1.170 V at ff. A copy whose register loads the trial at the end of track (``make trial-copy``, with
+       tests/cases/trial_at_track_end.patch) converted all 16 inputs to their codes and kept the top
+       plate within 0.087 to 1.243 V at tt and 0.115 to 1.162 V at ff (doc/records/trial-copy.txt),
+       so the charge loss did not appear. A scratch copy of the convert deck, cut to 800 ns and
+       saving the bit lines and cnv, run once on the same copy and not committed, showed why: at
+       the edge that ends track after code 0, b6 crossed half supply 0.42 ns (ff) and 0.91 ns (ss)
+       after clk while cnv rose 1.37 ns and 2.53 ns after it, and the top plate stayed above 0.49 V.
+       The phases chain delays cnv past the register's clock to output by about 1 ns at both
+       corners. The register keeps the safer order, which does not rest on that race.
    * - The comparator deck voided its run on a wrong decision, so the planted StrongARM fault
        could never be caught, and a trim search would void its own runs.
      - serious
@@ -46,7 +54,10 @@ First review
      - The design's config.mk exports SLOW_LIB_FILES (ss_n40C_1v60) and FAST_LIB_FILES
        (ff_100C_1v95). The slack script also times ss_100C_1v60 and ff_n40C_1v95 and keeps the
        worst of each pair.
-     - Planned for the flow bench, which is not built yet and is on the pending list. Not run.
+     - The flow bench (flow/run.tcl, flow/slack.tcl) in the sign-off run of a clean clone of
+       commit 9fbd06c: the flow read both Liberty files and routed with no violation, and the
+       slack script gave 0.134 ns (ss_n40C_1v60, the worse of the slow pair) and 0.113 ns
+       (ff_n40C_1v95, hold, the worse of the fast pair) with a 5 % derate.
    * - CI wall time was budgeted without the fault reruns, the drawn DAC's checks and the run
        order, so it ended near 33 to 40 minutes against a 30-minute aim.
      - serious
@@ -54,7 +65,8 @@ First review
        and convert and agree get 60 minutes each.
      - The sign-off run of commit d9c55d5 took 523 s on 8 cores; its convert runs at tt, ss and ff,
        each single-threaded with the extracted DAC core, took 500, 514 and 495 s side by side.
-       The model and agree benches are not built yet, so their times are not known.
+       In the sign-off run of a clean clone of commit 9fbd06c a model sample took 61 to 73 s,
+       the agree bench 673 to 693 s a corner, and the whole run with the build 1343 s.
    * - The convert bench ran 5.2 us, so the 16th code and its valid pulse fell after the run.
      - minor
      - The bench runs 5.4 us. Fewer than 16 codes read prints code_error_lsb = 128.
@@ -162,7 +174,11 @@ It ran no simulation.
        instant, exactly as the weights deck does, and the model reads them from that deck.
      - The weights deck runs at every corner on the extracted core (row weights, at most
        0.25 LSB): 0.041, 0.045 and 0.047 LSB at tt, ss and ff in the sign-off run of commit d9c55d5. ``make weights-mismatch`` records 40 samples at ss. The model
-       is not built yet and stands on the pending list.
+       reads its weights and taps from the same deck at every corner and sample (scripts/blocks.tcl,
+       tested by tests/test_blocks.tcl). In the sign-off run of a clean clone of commit 9fbd06c its
+       DNL without mismatch was 0.038, 0.045 and 0.045 LSB at tt, ss and ff (row model_dnl), all
+       40 samples at ss kept DNL within 0.5 LSB (worst 0.114 LSB), and the agree bench found the
+       model's codes equal to the transistors' on the 16 inputs at every corner.
    * - A bottom-plate wire that crosses under the top-plate net couples alike for every bit and
        so breaks the binary ratios; 0.25 fF on one bit gives -0.29 LSB of DNL while LVS passes.
      - serious
@@ -182,7 +198,9 @@ It ran no simulation.
        The offset bench's 30 samples a corner took 6 to 9 s each, and the whole
        ``signoff run signoff/datsplice.toml`` on a clean clone of commit d9c55d5 took 523 s on 8
        cores, with the three convert runs (500, 514 and 495 s, extracted DAC core) side by side.
-       The model and its string fault are not built yet, so their share is not known.
+       With the model (43 samples of 61 to 73 s), the agree bench and the string fault aimed at
+       the model's DNL row without mismatch (three model runs), the sign-off run of a clean clone
+       of commit 9fbd06c took 1343 s with the build on 8 cores, faults 112 s of it.
    * - The locked row of the drawn core was named dac_settle while its bench was cdac_settle, so
        its figure would never be printed.
      - minor

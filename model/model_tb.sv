@@ -25,7 +25,7 @@ module model_tb;
     vin_slope = slope;
     @(posedge valid);
     #1;
-    if ($isunknown(d)) $fatal(1, "model_tb: unknown code for vin = %f", level);
+    if ((^d) === 1'bx) $fatal(1, "model_tb: unknown code for vin = %f", level);
     code = d;
   endtask
 
@@ -78,7 +78,7 @@ module model_tb;
       vin_slope = amplitude * omega * $cos(omega * moment);
       @(posedge valid);
       #1;
-      if ($isunknown(d)) $fatal(1, "model_tb: unknown code in sample %0d", n);
+      if ((^d) === 1'bx) $fatal(1, "model_tb: unknown code in sample %0d", n);
       $fwrite(file, "%0d\n", d);
     end
     $fclose(file);

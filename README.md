@@ -26,12 +26,15 @@ sampled, so the nonlinear capacitance on the top plate does not bend the transfe
 
 ## Results
 
-The figures come from `signoff run signoff/datsplice.toml` on a clean clone of commit d9c55d5 (523 s
-on 8 cores), except where a row names another run. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+The figures come from `signoff run signoff/datsplice.toml` on a clean clone of commit 9fbd06c
+(SIGNOFF PASS, 1343 s with the build on 8 cores), except where a row names another run. The
+datasheet (`doc/datasheet.md`) gives the same results as a customer reads them, with its plots. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The source
 column says what was simulated: "schematic" is the transistor-level netlist of the xschem sheets and
 the register's gate netlist; "extracted core" means that the DAC core (cdac) is the extraction of its
-Magic layout, with the other cells from their schematics. The model does not exist yet.
+Magic layout, with the other cells from their schematics; "model" is the real-number SystemVerilog
+model (`model/`), whose parameters come from block runs of the same corner and sample on the
+extracted core.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -39,7 +42,7 @@ Magic layout, with the other cells from their schematics. The model does not exi
 | DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.929 | extracted core | met |
 | sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.005 | 0.568 | 0.001 | extracted core | met |
 | largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core | met |
-| power from vdda, vddd and vref (uW) | at most 150, tt | 68.7 | 53.4 | 96.4 | extracted core | met |
+| power from vdda, vddd and vref (uW) | at most 150, tt | 68.7 | 53.4 | 96.3 | extracted core | met |
 | of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core | |
 | of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core | |
 | bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.096 | 0 | schematic | met |
@@ -53,15 +56,22 @@ Magic layout, with the other cells from their schematics. The model does not exi
 | largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.045 | 0.047 | extracted core | met |
 | top-plate divider alpha | at least 0.8 | 0.850 | 0.865 | 0.827 | extracted core | met |
 | DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | 0.250 | 0.944 | 0.290 | extracted core | met |
-| DNL yield, 40 samples at ss (model) | at least 0.95 | | | | | not built |
-| model against transistor codes (LSB) | at most 1 | | | | | not built |
-| SNDR, near-Nyquist sine (model, stretch) | at least 41 dB | | | | | not built |
-| INL in 40 samples (model, stretch) | at most 0.3 LSB | | | | | not built |
-| register bench, reset test and flow slack | | | | | | not built |
+| DNL of the model without mismatch (LSB) | at most 0.5 | 0.038 | 0.045 | 0.045 | model | met |
+| DNL yield, 40 samples at ss | at least 0.95 | | 1.00 | | model | met |
+| INL in 40 samples at ss, worst (LSB, stretch) | at most 0.3 | | 0.116 | | model | met |
+| SNDR, near-Nyquist sine (dB, stretch) | at least 41 | 43.56 | 43.22 | 43.50 | model | met |
+| model against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core | met |
+| register bench failures, around the ideal model | 0 | 0 | | | RTL | met |
+| register outputs unknown after reset | 0 | 0 | | | gate netlist | met |
+| routed register: violations | 0 | 0 | | | OpenROAD | met |
+| routed register: slack at the slow and fast pair, 5 % derate (ns) | at least 0 | 0.134, 0.113 | | | OpenROAD | met |
 
-All 16 inputs convert to their ideal codes at every corner. The StrongARM with one inner precharge
-device left out (`tests/faults/latch_no_precharge.patch`) gives 20 ns at tt, ss and ff in the same
-run, so spec:comparator catches it.
+All 16 inputs convert to their ideal codes at every corner, and the model gives the same codes.
+The same run catches the three planted faults of the converter. The StrongARM with one inner
+precharge device left out (`tests/faults/latch_no_precharge.patch`) gives 20 ns at tt, ss and ff,
+so spec:comparator fails. The string mux with taps 3 and 4 swapped (`tests/faults/string_swap.patch`)
+fails the model's DNL row at every corner. The register that keeps every trial bit
+(`tests/faults/logic_keeps_trial.patch`) fails the register bench.
 
 The drawn DAC core (`layout/cdac.tcl`, `make layout`) measures 49.98 by 66.36 um, 3317 um2, for the
 6 by 6 array of 4 by 4 um MIM units with its dummy ring, the bit switches, the sampling gates and the
@@ -86,13 +96,25 @@ passive ranges (`make crossings`); the table with its failures is in `doc/crossi
 where dac_settle first missed and was mended are kept as the project's rows dac_settle_ff_low_supply
 (ff, 1.62 V, 85 C) and dac_settle_ss_hot (ss, 1.62 V, 85 C), which every sign-off run checks.
 
-The preamplifier's input-referred noise is an estimate from .noise of the preamplifier alone, with the
-latch as its load, in a scratch deck outside the project: 0.32 mV rms at tt, 0.32 mV at ss and 0.34 mV
-at ff, against the plan's 0.3 mV aim. No row of the specification limits it, and it stays open until
-a bench of the project prints it.
+Model. `scripts/model_bench.tcl` runs the weights, offset, noise and track decks of each corner and
+sample, turns their figures into the model's parameters (`scripts/blocks.tcl`), and runs the model
+(`model/datsplice_model.sv`, around `rtl/sar_logic.sv`) once in Icarus for the transition levels, by
+bisection with the noise off, and a 1024-sample sine of 509 cycles. `scripts/linearity.tcl` gives
+DNL, INL and SNDR. Each weight and tap is the sampled vin that returns the top plate to vcm at the
+latch instant, as the weights deck takes it. The comparator offset is the offset bench's less the
+reset pedestal, which the weights deck's all-zero level holds already. The sampling lag is the
+track time constant against vin. A model sample took 61 to 73 s at ss in the sign-off run.
 
-The sign-off verdict is SIGNOFF OPEN: every row that fails is on the pending list
-(`signoff/pending`), which also names each part of the specification not built yet.
+The comparator's input noise is an estimate from .noise of the preamplifier, with the latch as its
+load (`benches/noise.sp`): 0.325, 0.316 and 0.343 mV rms at tt, ss and ff, a little above the plan's
+0.3 mV aim, which is not a row. The model adds it, referred to vin, at each decision of the sine.
+
+The first review's case of a register that loads its first trial at the edge that ends track was run
+on a patched copy (`make trial-copy`, `doc/records/trial-copy.txt`). The top plate stayed in range,
+because cnv rises about 1 ns after the bit lines settle; the register keeps the safer order.
+
+The sign-off verdict is SIGNOFF PASS for both configurations. `signoff/pending` names no row and no
+part of the specification.
 
 ## Ports
 
@@ -120,19 +142,23 @@ The sign-off verdict is SIGNOFF OPEN: every row that fails is on the pending lis
 | latch | `cells/latch.sch` | StrongARM with an nfet_01v8 input pair of 8/0.5 um and regeneration devices of 4/0.3 um (NMOS) and 2/0.3 um (PMOS), all four inner nodes precharged, and a NAND SR latch |
 | phases | `cells/phases.sch` | interlocked inverter chains that order rst_top, smp, smp_b and cnv, and make lclk |
 | sar_logic | `rtl/sar_logic.sv` | state counter, trial and result registers, tap decoder, output register, reset synchroniser |
+| model | `model/datsplice_model.sv` | real-number model of the converter around sar_logic: five weights, eight taps, alpha, comparator offset and noise, sampling lag against vin |
 
 bias, preamp and latch are drawn by hand in xschem, with each sub-circuit in a labelled box, the
 reason for each size beside its device and the typical operating point beside the branch. The
 regular sheets, cdac, rstring and phases, are written by a short script each beside the sheet
 (`cells/*_sheet.tcl`, which share the drawing primitives of `cells/sheet_primitives.tcl`); `make schematics` rewrites them, and a test checks that the committed sheets
 equal what the scripts write. Yosys maps the register to
-sky130_fd_sc_hd (`scripts/synth.tcl`), and `scripts/gate_spice.tcl` writes the gate netlist as a SPICE
-subcircuit with the pin order of the kit's cell netlists. `netlist/datsplice.spice` is hand-written
-and joins the leaves.
+sky130_fd_sc_hd (`scripts/synth.tcl`), and the same Yosys run writes the gate netlist as a SPICE
+subcircuit with `write_spice`, each cell in the pin order of the kit's cell netlists.
+`netlist/datsplice.spice` is hand-written and joins the leaves. The register's own testbenches are
+`tb/logic_tb.sv` (around the ideal model) and `tb/reset_tb.sv` (on the gate netlist with the kit's
+functional cell models), and `flow/` takes it through the kit's stock OpenROAD flow.
 
 ## Use
 
-The project needs ngspice 45, xschem, Yosys with read_slang, tclsh 8.6, make, and `signoff`, the
+The project needs ngspice 45, xschem, Yosys with read_slang, Magic, Icarus Verilog 13, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, tclsh 8.6 with tcllib, make, and `signoff`, the
 project's sign-off command, with the SKY130 kit in `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off.
 
@@ -157,6 +183,10 @@ make layout-plot        # doc/cdac_layout.png, Magic under Xvfb
 make crossings          # each block's shortest bench at five crossings, into doc/crossings.md
 make weights-mismatch   # 40 mismatch samples of the weights deck at ss, into doc/records
 make schematics         # rewrites the cdac, rstring and phases sheets from their scripts
+make flow               # the register's OpenROAD flow and its slack, in build/flow
+make flow-plot          # doc/sar_logic_routed.png, OpenROAD under Xvfb, after make flow
+make trial-copy         # the convert bench on a register that loads its first trial at the end of track
+make datasheet          # the datasheet's plots from the last sign-off run, with gnuplot-nox
 ```
 
 ## Run times
@@ -165,8 +195,11 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 
 | run | time |
 |---|---|
-| `signoff run signoff/datsplice.toml` on a clean clone of commit d9c55d5 | 523 s |
-| convert bench with the extracted DAC core, in that run, tt, ss and ff side by side | 500 s, 514 s and 495 s |
-| offset bench, one mismatch sample, in the same run | 6 to 9 s |
+| `signoff run signoff/datsplice.toml` with the build, on a clean clone of commit 9fbd06c | 1343 s |
+| convert bench with the extracted DAC core, in that run, at ss | 601 s |
+| agree bench (block runs, convert deck and model), in that run, tt, ss and ff | 677 s, 693 s and 673 s |
+| model bench, one sample at ss, in that run | 61 to 73 s |
+| register flow and slack, in that run | 97 s |
+| offset bench, one mismatch sample | 6 to 9 s |
 
-The convert bench dominates CI. Its three corners run side by side, beside the other benches.
+The agree and convert benches dominate CI. Their corners run side by side, beside the 43 model runs.
