@@ -84,12 +84,13 @@ TRIAL_COPY := build/trial-copy
 trial-copy:
 	rm -rf $(TRIAL_COPY) && mkdir -p $(TRIAL_COPY)
 	tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(TRIAL_COPY)
+	echo "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ', with uncommitted changes')" > $(TRIAL_COPY)/source.txt
 	cd $(TRIAL_COPY) && patch -p1 < tests/cases/trial_at_track_end.patch && $(MAKE) all
 	cd $(TRIAL_COPY) && for corner in tt ff; do \
 		signoff sim signoff/datsplice.toml convert --corner $$corner --out build/convert-$$corner \
 			> build/convert-$$corner.log 2>&1 & done; wait
 	@mkdir -p doc/records
-	{ echo "Written by make trial-copy on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ', with uncommitted changes')."; \
+	{ echo "Written by make trial-copy on $$(date -u +%Y-%m-%d), from a copy of commit $$(cat $(TRIAL_COPY)/source.txt)."; \
 	  echo "The convert bench on a copy patched with tests/cases/trial_at_track_end.patch (extracted DAC core)."; \
 	  for corner in tt ff; do echo; grep -E '^(convert|row)' $(TRIAL_COPY)/build/convert-$$corner.log; done; } > doc/records/trial-copy.txt
 	@grep -q 'convert ff:' doc/records/trial-copy.txt
