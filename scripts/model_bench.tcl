@@ -44,7 +44,7 @@ puts "dnl_code = [dict get $transfer dnl_code]"
 puts "inl_code = [dict get $transfer inl_code]"
 puts "missing_codes = [llength [dict get $transfer missing]]"
 puts [format "sndr_db = %.3f" $sndr]
-puts [format "enob = %.3f" [expr {($sndr - 1.76) / 6.02}]]
+puts [format "enob = %.3f" [linearity::enob $sndr]]
 # The first transition's shift, signed as the offset bench signs it: positive reads high
 puts [format "offset_lsb = %.4f" [expr {-[dict get $transfer offset_lsb]}]]
 puts [format "gain_error_pct = %.4f" [dict get $transfer gain_error_pct]]
