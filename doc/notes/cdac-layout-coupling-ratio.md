@@ -1,7 +1,7 @@
 # Bottom-plate coupling of the 4-unit group short by 0.24 fF
 
-With the 4-unit group at two corners of the active block, the extracted coupling from bottom4 to top was 4.23 fF against 17.86 fF for the 8-unit group, 0.24 fF short of its share. At about 0.1 LSB for each 0.25 fF, this bends bit 4's weight by 0.1 LSB.
+In the first placement of the 4 by 4 um units, with the 4-unit group at two corners of the active block, the extracted coupling from bottom4 to top was 4.23 fF against 17.86 fF for the 8-unit group, 0.24 fF short of its share. At about 0.1 LSB for each 0.25 fF, this bends bit 4's weight by 0.1 LSB.
 
-Cause: the coupling of a unit's bottom plate to the top-plate metal depends on where the unit sits. Units in the top active row see the metal4 bar that joins the straps (2.42 fF a unit), units in the bottom active row have no strap below them (2.08 fF), and units in the right active column have a dummy, not a top plate, facing their contact strip (2.08 fF, 1.91 fF at the corner). The middle units give 2.26 fF. These figures come from an extraction of the array alone, with each bottom plate left as its own net.
+Cause: the coupling of a unit's bottom plate to the top-plate metal depends on where the unit sits. In that placement, units in the top active row saw the metal4 bar that joins the straps (2.42 fF a unit), units in the bottom active row had no strap below them (2.08 fF), and units in the right active column had a dummy, not a top plate, facing their contact strip (2.08 fF, 1.91 fF at the corner). The middle units gave 2.26 fF. These per-place figures come from an extraction of the array alone, with each bottom plate left as its own net, and were not taken again after the fix.
 
-Fix: the groups were reassigned over those places with the common centroid kept and at most three bottom-plate tracks in a column. The extracted couplings are now 17.71, 8.92, 4.40, 2.27 and 2.28 fF for bits 6, 5, 4, 3 and the termination, each within 0.09 fF (0.04 LSB) of its share of the 35.58 fF total (`signoff extract signoff/cdac.toml cdac`).
+Fix: the groups were reassigned over those places with the common centroid kept and at most three bottom-plate tracks in a column. With the reset dummy and its wiring added later, `signoff extract signoff/cdac.toml cdac` on commit 3a66af5 (layout unchanged since d12c422) gives 17.69, 8.92, 4.39, 2.27 and 2.28 fF for bits 6, 5, 4, 3 and the termination, each within 0.1 fF (0.04 LSB) of its share of the 35.56 fF total.
