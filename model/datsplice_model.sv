@@ -14,19 +14,20 @@ module datsplice_model (
   // Weights are fractions of the sampling capacitance referred to vin, so a bit at vref adds
   // weight * vref to the DAC level. Levels are those at which the top plate returns to vcm at
   // the latch instant, as the weights deck takes them.
-  real vref        = 1.2;
-  real vcm         = 0.6;
-  real alpha       = 1.0;                 // 16 Cu / (16 Cu + Cp)
-  real dac_offset  = 0.0;                 // V, DAC level of the all-zero pattern at tap 0
+  real vref;
+  real vcm;
+  real alpha;                             // 16 Cu / (16 Cu + Cp)
+  real dac_offset;                        // V, DAC level of the all-zero pattern at tap 0
   real weight [3:6];                      // binary units b3 to b6
-  real weight_t    = 1.0 / 16;            // termination unit
+  real weight_t;                          // termination unit
   real tap [0:7];                         // string tap voltages at bt, V
-  real offset      = 0.0;                 // comparator, referred to vin, V; positive reads high
-  real noise_sigma = 0.0;                 // comparator, referred to vin, V rms
+  real offset;                            // comparator, referred to vin, V; positive reads high
+  real noise_sigma;                       // comparator, referred to vin, V rms
   real lag_level [0:5];                   // vin points of the sampling lag, V
   real lag [0:5];                         // sampling lag at those points, s
   integer seed     = 1;
   bit noise_on     = 1'b0;
+  bit configured   = 1'b0;                // set by load or ideal
 
   // REGISTER
   logic cmp;
@@ -85,6 +86,7 @@ module datsplice_model (
   always @(negedge clk)
     if (!trk) begin : decide
       real threshold;
+      if (!configured) $fatal(1, "model: no parameters at the first decision; call load or ideal first");
       top = vcm + alpha * (dac_level({b6, b5, b4, b3}, sel) - sampled);
       threshold = alpha * offset;
       if (noise_on) threshold = threshold + alpha * noise_sigma * gaussian();
@@ -92,36 +94,71 @@ module datsplice_model (
     end
 
   // PARAMETER FILE
-  // One "name value" pair a line, as the model bench writes them. Every parameter must be given.
+  // One "name value" pair a line, as the model bench writes them. Every name is given once.
+  localparam integer PARAMETERS = 31;
+
+  function automatic string parameter_name(input integer index);
+    case (index)
+      0: parameter_name = "vref";
+      1: parameter_name = "vcm";
+      2: parameter_name = "alpha";
+      3: parameter_name = "dac_offset";
+      4: parameter_name = "weight_b6";
+      5: parameter_name = "weight_b5";
+      6: parameter_name = "weight_b4";
+      7: parameter_name = "weight_b3";
+      8: parameter_name = "weight_t";
+      9: parameter_name = "offset";
+      10: parameter_name = "noise_sigma";
+      default:
+        if (index < 19) parameter_name = $sformatf("tap%0d", index - 11);
+        else if (index < 25) parameter_name = $sformatf("lag_level%0d", index - 19);
+        else parameter_name = $sformatf("lag%0d", index - 25);
+    endcase
+  endfunction
+
+  task automatic set_parameter(input integer index, input real value);
+    case (index)
+      0: vref = value;
+      1: vcm = value;
+      2: alpha = value;
+      3: dac_offset = value;
+      4: weight[6] = value;
+      5: weight[5] = value;
+      6: weight[4] = value;
+      7: weight[3] = value;
+      8: weight_t = value;
+      9: offset = value;
+      10: noise_sigma = value;
+      default:
+        if (index < 19) tap[index - 11] = value;
+        else if (index < 25) lag_level[index - 19] = value;
+        else lag[index - 25] = value;
+    endcase
+  endtask
+
   task automatic load(input string path);
-    integer file, count, k, given;
+    integer file, count, index, k;
+    bit given [0:PARAMETERS - 1];
     string name;
     real value;
+    ideal();
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
-    given = 0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %f\n", name, value);
       if (count != 2) $fatal(1, "model: unreadable line in %s", path);
-      given++;
-      if (name == "vref") vref = value;
-      else if (name == "vcm") vcm = value;
-      else if (name == "alpha") alpha = value;
-      else if (name == "dac_offset") dac_offset = value;
-      else if (name == "weight_b6") weight[6] = value;
-      else if (name == "weight_b5") weight[5] = value;
-      else if (name == "weight_b4") weight[4] = value;
-      else if (name == "weight_b3") weight[3] = value;
-      else if (name == "weight_t") weight_t = value;
-      else if (name == "offset") offset = value;
-      else if (name == "noise_sigma") noise_sigma = value;
-      else if ($sscanf(name, "tap%d", k) == 1 && k >= 0 && k < 8) tap[k] = value;
-      else if ($sscanf(name, "lag_level%d", k) == 1 && k >= 0 && k < 6) lag_level[k] = value;
-      else if ($sscanf(name, "lag%d", k) == 1 && k >= 0 && k < 6) lag[k] = value;
-      else $fatal(1, "model: unknown parameter %s in %s", name, path);
+      index = -1;
+      for (k = 0; k < PARAMETERS; k++)
+        if (parameter_name(k) == name) index = k;
+      if (index < 0) $fatal(1, "model: unknown parameter %s in %s", name, path);
+      if (given[index]) $fatal(1, "model: %s is given twice in %s", name, path);
+      given[index] = 1'b1;
+      set_parameter(index, value);
     end
     $fclose(file);
-    if (given != 31) $fatal(1, "model: %s gives %0d parameters, not 31", path, given);
+    for (k = 0; k < PARAMETERS; k++)
+      if (!given[k]) $fatal(1, "model: %s gives no %s", path, parameter_name(k));
   endtask
 
   // IDEAL CONVERTER
@@ -140,8 +177,7 @@ module datsplice_model (
       lag_level[k] = k * vref / 5;
       lag[k] = 0.0;
     end
+    configured = 1'b1;
   endtask
-
-  initial ideal();
 
 endmodule

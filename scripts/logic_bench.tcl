@@ -13,6 +13,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file mkdir $folder
 
 # COMPILE AND RUN
+# The testbench calls the model's ideal() itself, and the model stops vvp with an error if it
+# reaches a decision without parameters.
 set sources [list $root/rtl/sar_logic.sv $root/model/datsplice_model.sv $root/tb/logic_tb.sv]
 foreach source $sources {
     if {![file readable $source]} {

@@ -4,8 +4,6 @@
 module logic_tb;
 
   localparam real PERIOD = 40.0;
-  localparam real VREF = 1.2;
-  localparam real LSB = VREF / 128;
   localparam integer RANDOM_CODES = 300;
 
   logic clk = 1'b0;
@@ -16,6 +14,7 @@ module logic_tb;
   integer failures = 0;
   integer checked = 0;
   integer seed = 7;
+  real lsb;
 
   datsplice_model dut (.clk(clk), .rst_n(rst_n), .vin(vin), .vin_slope(0.0), .d(d), .valid(valid));
 
@@ -46,7 +45,7 @@ module logic_tb;
   // ONE CONVERSION
   task automatic check(input real level);
     integer expected, clocks;
-    expected = $floor(level / LSB);
+    expected = $floor(level / lsb);
     if (expected < 0) expected = 0;
     if (expected > 127) expected = 127;
     do @(negedge clk); while (dut.trk !== 1'b1);
@@ -70,29 +69,31 @@ module logic_tb;
   // STIMULUS
   integer code, step, count;
   initial begin
+    dut.ideal();
+    lsb = dut.vref / 128;
     #(2.5 * PERIOD) rst_n = 1'b1;
     repeat (2) @(posedge clk);
 
     // ends of the range
-    check(0.25 * LSB);
-    check(127.75 * LSB);
+    check(0.25 * lsb);
+    check(127.75 * lsb);
     check(-0.02);
-    check(VREF + 0.02);
+    check(dut.vref + 0.02);
 
     // both sides of every step of the capacitor array, where the string returns to tap 0
     for (step = 8; step < 128; step += 8) begin
-      check((step - 0.5) * LSB);
-      check((step + 0.5) * LSB);
-      check((step - 0.02) * LSB);
-      check((step + 0.02) * LSB);
+      check((step - 0.5) * lsb);
+      check((step + 0.5) * lsb);
+      check((step - 0.02) * lsb);
+      check((step + 0.02) * lsb);
     end
 
     // every code once at its centre
-    for (code = 0; code < 128; code++) check((code + 0.5) * LSB);
+    for (code = 0; code < 128; code++) check((code + 0.5) * lsb);
 
     // fixed-seed random inputs over the whole range
     for (count = 0; count < RANDOM_CODES; count++)
-      check(($urandom(seed) % 1000000) / 1.0e6 * VREF);
+      check(($urandom(seed) % 1000000) / 1.0e6 * dut.vref);
 
     $display("checked = %0d", checked);
     $display("failures = %0d", failures);
