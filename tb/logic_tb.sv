@@ -30,7 +30,7 @@ module logic_tb;
       end
 
   // VALID PULSE
-  // valid is high for one clock in eight, at the clock after d changes.
+  // valid rises at the edge that loads d and stays high for one clock in eight.
   integer high_clocks = 0;
   always @(posedge clk)
     if (dut.register.rst_sync_n === 1'b1) begin
