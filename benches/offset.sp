@@ -2,6 +2,7 @@ Comparator offset referred to vin, by bisection on the DAC bottom plate
 
 .param before = -0.1
 .param level = 0
+.csparam lsb_mv = {vref/128*1e3}
 
 * SUPPLY AND REFERENCES
 vsupply supply 0 {vdd}
@@ -147,7 +148,7 @@ if $failed
   print offset_lsb
 else
   let offset_mv = ($low + $high)/2*1e3
-  let offset_lsb = offset_mv/9.375
+  let offset_lsb = offset_mv/lsb_mv
   let pedestal_mv = $pedestal_keep
   let preamp_gain = $gain_keep
   print offset_lsb offset_mv preamp_gain pedestal_mv
