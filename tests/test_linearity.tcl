@@ -6,7 +6,8 @@ set script [file join $root scripts linearity.tcl]
 set cases [file join $root tests cases]
 source $script
 set scratch [makeDirectory linearity]
-set lsb 0.009375
+set vref 1.2
+set lsb [expr {$vref / 128}]
 set pi [expr {acos(-1)}]
 
 # Expected is a tolerance followed by the values, actual is the list of values
@@ -26,7 +27,11 @@ proc near_match {expected actual} {
 customMatch near near_match
 
 # LEVELS IN MEMORY
-proc ideal_levels {{step 0.009375} {shift 0.0}} {
+proc ideal_levels {{step ""} {shift 0.0}} {
+    global lsb
+    if {$step eq ""} {
+        set step $lsb
+    }
     set levels {}
     for {set k 1} {$k <= 127} {incr k} {
         lappend levels [expr {($k + $shift) * $step}]
@@ -130,13 +135,13 @@ proc run_error {pattern args} {
 }
 
 proc levels_error {pattern path} {
-    global cases
-    run_error $pattern $path [file join $cases linearity_codes.txt] 509
+    global cases vref
+    run_error $pattern $path [file join $cases linearity_codes.txt] 509 $vref
 }
 
 proc codes_error {pattern path} {
-    global cases
-    run_error $pattern [file join $cases linearity_levels.txt] $path 509
+    global cases vref
+    run_error $pattern [file join $cases linearity_levels.txt] $path 509 $vref
 }
 
 # SINE CODES
@@ -160,14 +165,14 @@ proc two_tones {} {
 
 # KNOWN TRANSFERS
 test ideal_transfer {an ideal transfer has no DNL, INL, offset or gain error} -body {
-    set result [linearity::analyse [ideal_levels]]
+    set result [linearity::analyse [ideal_levels] $lsb]
     concat [figures $result lsb offset_lsb gain_error_pct] \
         [largest [dict get $result dnl]] [largest [dict get $result inl]] \
         [llength [dict get $result dnl]] [llength [dict get $result inl]] [llength [dict get $result missing]]
 } -match near -result {1e-9 0.009375 0 0 0 0 126 127 0}
 
 test widened_code {code 40 widened by 0.3 LSB narrows code 41} -body {
-    set result [linearity::analyse [shifted_levels {41 0.3}]]
+    set result [linearity::analyse [shifted_levels {41 0.3}] $lsb]
     concat [lrange [dict get $result dnl] 38 41] [lrange [dict get $result inl] 39 41]
 } -match near -result {1e-9 0 0.3 -0.3 0 0 0.3 0}
 
@@ -176,78 +181,130 @@ test bow {a parabolic bow of 0.5 LSB peaks at code 64} -body {
     for {set k 1} {$k <= 127} {incr k} {
         lappend levels [expr {$lsb * ($k + 2.0 * ($k - 1) * (127 - $k) / 15876.0)}]
     }
-    set result [linearity::analyse $levels]
+    set result [linearity::analyse $levels $lsb]
     concat [figures $result inl_worst inl_code inl_lsb] \
         [lindex [dict get $result dnl] 0] [lindex [dict get $result dnl] end]
 } -match near -result {1e-9 0.5 64 0.5 0.015747039556563366 -0.015747039556563366}
 
 test gain_high {levels spread by 1 % give a gain error of +1 %} -body {
-    set result [linearity::analyse [ideal_levels [expr {1.01 * $lsb}]]]
+    set result [linearity::analyse [ideal_levels [expr {1.01 * $lsb}]] $lsb]
     concat [figures $result gain_error_pct offset_lsb] [largest [dict get $result dnl]]
 } -match near -result {1e-9 1.0 0.01 0}
 
 test gain_low {levels squeezed by 2 % give a gain error of -2 %} -body {
-    set result [linearity::analyse [ideal_levels [expr {0.98 * $lsb}]]]
+    set result [linearity::analyse [ideal_levels [expr {0.98 * $lsb}]] $lsb]
     figures $result gain_error_pct offset_lsb
 } -match near -result {1e-9 -2.0 -0.02}
 
 test offset_signs {the first level shifted up and down gives the offset with its sign} -body {
-    set up [linearity::analyse [ideal_levels $lsb 0.25]]
-    set down [linearity::analyse [ideal_levels $lsb -0.4]]
+    set up [linearity::analyse [ideal_levels $lsb 0.25] $lsb]
+    set down [linearity::analyse [ideal_levels $lsb -0.4] $lsb]
     concat [figures $up offset_lsb gain_error_pct] [figures $down offset_lsb gain_error_pct]
 } -match near -result {1e-9 0.25 0 -0.4 0}
 
 test ideal_lsb_argument {offset and gain are taken against the ideal LSB given} -body {
     set levels [ideal_levels 0.01]
     concat [figures [linearity::analyse $levels 0.01] offset_lsb gain_error_pct] \
-        [figures [linearity::analyse $levels] offset_lsb gain_error_pct]
+        [figures [linearity::analyse $levels $lsb] offset_lsb gain_error_pct]
 } -match near -result {1e-9 0 0 0.0666666667 6.666666667}
 
 test missing_code {equal levels make a missing code with DNL -1} -body {
     set levels [ideal_levels]
     lset levels 50 [lindex $levels 49]
-    set result [linearity::analyse $levels]
+    set result [linearity::analyse $levels $lsb]
     concat [dict get $result missing] [lrange [dict get $result dnl] 49 50]
 } -match near -result {1e-9 50 -1 1}
 
 test missing_first_code {a missing code 1 is found too} -body {
     set levels [ideal_levels]
     lset levels 1 [lindex $levels 0]
-    set result [linearity::analyse $levels]
+    set result [linearity::analyse $levels $lsb]
     concat [dict get $result missing] [lindex [dict get $result dnl] 0]
 } -match near -result {1e-9 1 -1}
 
+# TRANSITIONS NOT FOUND
+# Levels 1 to 3 lie below the search range and 126 and 127 above it
+proc levels_beyond {} {
+    set levels [ideal_levels]
+    foreach k {1 2 3 126 127} {
+        lset levels $k-1 none
+    }
+    return $levels
+}
+
+test none_missing {codes beside a transition that was not found are missing, with DNL -1} -body {
+    set result [linearity::analyse [levels_beyond] $lsb]
+    concat [dict get $result missing] [figures $result dnl_worst dnl_code dnl_lsb] \
+        [lrange [dict get $result dnl] 0 3] [lrange [dict get $result dnl] end-2 end]
+} -match near -result {1e-9 1 2 3 125 126 -1 1 1 -1 -1 -1 0 0 -1 -1}
+
+test none_span {the LSB, INL and offset come from the first and last levels found} -body {
+    set levels [levels_beyond]
+    lset levels 59 [expr {[lindex $levels 59] + 0.2 * $lsb}]
+    set result [linearity::analyse $levels $lsb]
+    set inl [dict get $result inl]
+    list [near_match {1e-9 0.009375 0 0 0.2 60 0} [concat [figures $result lsb offset_lsb gain_error_pct \
+        inl_worst inl_code] [lindex $inl 3]]] [lrange $inl 0 2]
+} -result {1 {none none none}}
+
+test none_offset {a found transfer shifted by 0.3 LSB reads that offset from its first found level} -body {
+    set levels [ideal_levels $lsb 0.3]
+    lset levels 0 none
+    figures [linearity::analyse $levels $lsb] offset_lsb gain_error_pct
+} -match near -result {1e-9 0.3 0}
+
+test none_one_found {a single level found gives no span and fails} -body {
+    set levels [lrepeat 127 none]
+    lset levels 63 0.6
+    catch {linearity::analyse $levels $lsb}
+} -result 1
+
+test none_file {unfound transitions at both ends read from a file} -body {
+    set path [edit_levels ends.txt 1 {"1 none"}]
+    set lines [read_lines $path]
+    set lines [lreplace $lines end end "127 none"]
+    write_lines $path $lines
+    set levels [linearity::read_levels $path]
+    list [lindex $levels 0] [lindex $levels 1] [lindex $levels end]
+} -result {none 0.01875 none}
+
+test none_script {the script reports a DNL of 1 LSB for unfound transitions} -body {
+    set path [file join $scratch ends.txt]
+    lassign [run_script $path [file join $cases linearity_codes.txt] 509 $vref] status output
+    list $status [regexp -line {^dnl_lsb = 1.0000$} $output] [regexp -line {^missing_codes = 2$} $output]
+} -result {0 1 1}
+
 # WORST OF UNEQUAL VALUES
 test dnl_positive_first {+0.4 at code 20 before -0.3 at code 90} -body {
-    figures [linearity::analyse [widened_levels {20 0.4 60 -0.1 90 -0.3}]] dnl_worst dnl_code dnl_lsb
+    figures [linearity::analyse [widened_levels {20 0.4 60 -0.1 90 -0.3}] $lsb] dnl_worst dnl_code dnl_lsb
 } -match near -result {1e-9 0.4 20 0.4}
 
 test dnl_positive_last {-0.3 at code 20 before +0.4 at code 90} -body {
-    figures [linearity::analyse [widened_levels {20 -0.3 60 -0.1 90 0.4}]] dnl_worst dnl_code dnl_lsb
+    figures [linearity::analyse [widened_levels {20 -0.3 60 -0.1 90 0.4}] $lsb] dnl_worst dnl_code dnl_lsb
 } -match near -result {1e-9 0.4 90 0.4}
 
 test dnl_negative_first {-0.4 at code 20 before +0.3 at code 90} -body {
-    figures [linearity::analyse [widened_levels {20 -0.4 60 0.1 90 0.3}]] dnl_worst dnl_code dnl_lsb
+    figures [linearity::analyse [widened_levels {20 -0.4 60 0.1 90 0.3}] $lsb] dnl_worst dnl_code dnl_lsb
 } -match near -result {1e-9 -0.4 20 0.4}
 
 test dnl_negative_last {+0.3 at code 20 before -0.4 at code 90} -body {
-    figures [linearity::analyse [widened_levels {20 0.3 60 0.1 90 -0.4}]] dnl_worst dnl_code dnl_lsb
+    figures [linearity::analyse [widened_levels {20 0.3 60 0.1 90 -0.4}] $lsb] dnl_worst dnl_code dnl_lsb
 } -match near -result {1e-9 -0.4 90 0.4}
 
 test inl_positive_first {+0.4 at k 30 before -0.3 at k 100} -body {
-    figures [linearity::analyse [shifted_levels {30 0.4 100 -0.3}]] inl_worst inl_code inl_lsb
+    figures [linearity::analyse [shifted_levels {30 0.4 100 -0.3}] $lsb] inl_worst inl_code inl_lsb
 } -match near -result {1e-9 0.4 30 0.4}
 
 test inl_positive_last {-0.3 at k 30 before +0.4 at k 100} -body {
-    figures [linearity::analyse [shifted_levels {30 -0.3 100 0.4}]] inl_worst inl_code inl_lsb
+    figures [linearity::analyse [shifted_levels {30 -0.3 100 0.4}] $lsb] inl_worst inl_code inl_lsb
 } -match near -result {1e-9 0.4 100 0.4}
 
 test inl_negative_first {-0.4 at k 30 before +0.3 at k 100} -body {
-    figures [linearity::analyse [shifted_levels {30 -0.4 100 0.3}]] inl_worst inl_code inl_lsb
+    figures [linearity::analyse [shifted_levels {30 -0.4 100 0.3}] $lsb] inl_worst inl_code inl_lsb
 } -match near -result {1e-9 -0.4 30 0.4}
 
 test inl_negative_last {+0.3 at k 30 before -0.4 at k 100} -body {
-    figures [linearity::analyse [shifted_levels {30 0.3 100 -0.4}]] inl_worst inl_code inl_lsb
+    figures [linearity::analyse [shifted_levels {30 0.3 100 -0.4}] $lsb] inl_worst inl_code inl_lsb
 } -match near -result {1e-9 -0.4 100 0.4}
 
 # SPECTRUM AND SNDR
@@ -311,7 +368,7 @@ test read_codes {the codes case reads 1024 codes from 0 to 127} -body {
 } -result {1024 0 127}
 
 test script_figures {the script prints every figure for the case files} -body {
-    lassign [run_script [file join $cases linearity_levels.txt] [file join $cases linearity_codes.txt] 509] status output
+    lassign [run_script [file join $cases linearity_levels.txt] [file join $cases linearity_codes.txt] 509 $vref] status output
     set figures {}
     foreach line [split $output \n] {
         regexp {^(\w+) = (\S+)$} $line -> name value
@@ -322,7 +379,7 @@ test script_figures {the script prints every figure for the case files} -body {
 } -result {0 {dnl_lsb inl_lsb dnl_worst dnl_code inl_worst inl_code missing_codes offset_lsb gain_error_pct sndr_db enob} {0.3000 0.3000 0.3000 40 0.3000 41 0 0.0000 0.0000}}
 
 test script_sndr {the script's SNDR and ENOB agree} -body {
-    lassign [run_script [file join $cases linearity_levels.txt] [file join $cases linearity_codes.txt] 509] status output
+    lassign [run_script [file join $cases linearity_levels.txt] [file join $cases linearity_codes.txt] 509 $vref] status output
     regexp {sndr_db = (\S+)} $output -> sndr
     regexp {enob = (\S+)} $output -> enob
     list $sndr [expr {$enob - ($sndr - 1.76) / 6.02}]
@@ -330,7 +387,7 @@ test script_sndr {the script's SNDR and ENOB agree} -body {
 
 test profile {the profile has a generated comment and a line for each code 1 to 126} -body {
     set path [file join $scratch profile.txt]
-    linearity::write_profile [shifted_levels {41 0.3}] $path
+    linearity::write_profile [linearity::analyse [shifted_levels {41 0.3}] $lsb] $path
     set lines [read_lines $path]
     concat [string match "# generated by scripts/linearity.tcl*" [lindex $lines 0]] [llength $lines] \
         [lindex $lines 40] [lindex $lines 41] [lindex $lines end]
@@ -357,8 +414,8 @@ test level_twice {a k given twice is named} -body {
     levels_error "*line 19: k 17 given twice" [edit_levels twice.txt 17 {"17 0.159375" "17 0.159375"}]
 } -result {1 1 1}
 
-test level_none {a transition the model did not find fails} -body {
-    levels_error "*line 18: no transition found for k 17" [edit_levels none.txt 17 {"17 none"}]
+test level_none_inside {a transition not found between two found ones fails} -body {
+    levels_error "*level of k 18 follows k 17, which has none" [edit_levels none.txt 17 {"17 none"}]
 } -result {1 1 1}
 
 test level_garbled {a level that is no number fails} -body {
@@ -378,11 +435,11 @@ test level_extra_field {a line with a third field fails} -body {
 } -result {1 1 1}
 
 test level_zero_span {levels that are all equal fail} -body {
-    catch {linearity::analyse [lrepeat 127 0.6]}
+    catch {linearity::analyse [lrepeat 127 0.6] $lsb}
 } -result 1
 
 test level_count {126 levels in memory fail} -body {
-    catch {linearity::analyse [lrange [ideal_levels] 1 end]}
+    catch {linearity::analyse [lrange [ideal_levels] 1 end] $lsb}
 } -result 1
 
 # BAD CODES AND BIN
@@ -414,9 +471,15 @@ test codes_few {63 codes are too few} -body {
 test bad_bins {a bin of 0, 512 or a word fails} -body {
     set levels [file join $cases linearity_levels.txt]
     set codes [file join $cases linearity_codes.txt]
-    concat [run_error "signal bin*" $levels $codes 0] [run_error "signal bin*" $levels $codes 512] \
-        [run_error "signal bin*" $levels $codes abc]
+    concat [run_error "signal bin*" $levels $codes 0 $vref] [run_error "signal bin*" $levels $codes 512 $vref] \
+        [run_error "signal bin*" $levels $codes abc $vref]
 } -result {1 1 1 1 1 1 1 1 1}
+
+test bad_vref {a reference that is no positive number fails} -body {
+    set levels [file join $cases linearity_levels.txt]
+    set codes [file join $cases linearity_codes.txt]
+    concat [run_error "vref*" $levels $codes 509 0] [run_error "vref*" $levels $codes 509 1.2V]
+} -result {1 1 1 1 1 1}
 
 test usage {two arguments give the usage line} -body {
     run_error "usage: *" [file join $cases linearity_levels.txt] [file join $cases linearity_codes.txt]
