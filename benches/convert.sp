@@ -56,6 +56,8 @@ cvalid valid 0 5f
 .control
 set num_threads=1
 save valid d6 d5 d4 d3 d2 d1 d0 xdut.top xdut.rst_top sa sd sr vsa#branch vsd#branch vsr#branch
++ clk vcm xdut.b6 xdut.b5 xdut.b4 xdut.b3 xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.sel4 xdut.sel5
++ xdut.sel6 xdut.sel7
 tran 0.2n 5.4u
 
 * POWER
@@ -72,10 +74,12 @@ let power_vddd_uw = mean_d*1e6
 let power_vref_uw = mean_r*1e6
 print power_uw power_vdda_uw power_vddd_uw power_vref_uw
 
-* WAVEFORMS FOR THE CODE READER
-linearize valid d6 d5 d4 d3 d2 d1 d0 xdut.top xdut.rst_top
+* WAVEFORMS FOR THE CODE AND RESIDUE READERS
+linearize valid d6 d5 d4 d3 d2 d1 d0 xdut.top xdut.rst_top clk vcm xdut.b6 xdut.b5 xdut.b4 xdut.b3
++ xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.sel4 xdut.sel5 xdut.sel6 xdut.sel7
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt valid d6 d5 d4 d3 d2 d1 d0 xdut.top xdut.rst_top
+wrdata convert.txt valid d6 d5 d4 d3 d2 d1 d0 xdut.top xdut.rst_top clk vcm xdut.b6 xdut.b5 xdut.b4
++ xdut.b3 xdut.sel0 xdut.sel1 xdut.sel2 xdut.sel3 xdut.sel4 xdut.sel5 xdut.sel6 xdut.sel7
 .endc
 .end

@@ -45,6 +45,8 @@ module datsplice_model (
   // measures against vin: the sampled value is vin(t - lag(vin)).
   real sampled;
   real top;                               // top-plate voltage at the last latch instant
+  integer trial;                          // trial code of that decision, 8 {b6..b3} + tap
+  event decided;
 
   function automatic real lag_at(input real level);
     integer k;
@@ -88,9 +90,11 @@ module datsplice_model (
       real threshold;
       if (!configured) $fatal(1, "model: no parameters at the first decision; call load or ideal first");
       top = vcm + alpha * (dac_level({b6, b5, b4, b3}, sel) - sampled);
+      trial = 8 * {b6, b5, b4, b3} + tap_index(sel);
       threshold = alpha * offset;
       if (noise_on) threshold = threshold + alpha * noise_sigma * gaussian();
       cmp <= (top - vcm) < threshold;
+      -> decided;
     end
 
   // PARAMETER FILE

@@ -18,11 +18,19 @@ module model_tb;
 
   // ONE CONVERSION
   // The input is set in the middle of a track phase for the sampling edge that ends it, and the
-  // code is read as valid rises seven clocks later.
-  task automatic convert(input real level, input real slope, output integer code);
+  // code is read as valid rises seven clocks later. Given a file, each of the seven decisions
+  // writes its number, trial code and top-plate residue there.
+  task automatic convert(input real level, input real slope, input integer residues, input integer number,
+                         output integer code);
+    integer decision;
     do @(negedge clk); while (dut.trk !== 1'b1);
     vin = level;
     vin_slope = slope;
+    for (decision = 1; decision <= 7; decision++) begin
+      @(dut.decided);
+      if (residues != 0)
+        $fwrite(residues, "%0d %0d %0d %.9e\n", number, decision, dut.trial, dut.top - dut.vcm);
+    end
     @(posedge valid);
     #1;
     if ((^d) === 1'bx) $fatal(1, "model_tb: unknown code for vin = %f", level);
@@ -40,19 +48,19 @@ module model_tb;
     for (k = 1; k < 128; k++) begin
       low = -0.1;
       high = dut.vref + 0.1;
-      convert(low, 0.0, code);
+      convert(low, 0.0, 0, 0, code);
       if (code >= k) begin
         $fwrite(file, "%0d none\n", k);
         continue;
       end
-      convert(high, 0.0, code);
+      convert(high, 0.0, 0, 0, code);
       if (code < k) begin
         $fwrite(file, "%0d none\n", k);
         continue;
       end
       for (step = 0; step < 26; step++) begin
         middle = (low + high) / 2;
-        convert(middle, 0.0, code);
+        convert(middle, 0.0, 0, 0, code);
         if (code >= k) high = middle;
         else low = middle;
       end
@@ -86,25 +94,30 @@ module model_tb;
 
   // LISTED INPUTS
   // Held inputs, one a line, converted in order with the noise off.
-  task automatic inputs(input string source, input string path);
-    integer reader, writer, count, code;
+  task automatic inputs(input string source, input string path, input string residue_path);
+    integer reader, writer, residues, count, code, number;
     real level;
     reader = $fopen(source, "r");
     writer = $fopen(path, "w");
-    if (reader == 0 || writer == 0) $fatal(1, "model_tb: cannot open %s or %s", source, path);
+    residues = $fopen(residue_path, "w");
+    if (reader == 0 || writer == 0 || residues == 0)
+      $fatal(1, "model_tb: cannot open %s, %s or %s", source, path, residue_path);
     dut.noise_on = 1'b0;
+    number = 0;
     while (!$feof(reader)) begin
       count = $fscanf(reader, "%f\n", level);
       if (count != 1) $fatal(1, "model_tb: unreadable input in %s", source);
-      convert(level, 0.0, code);
+      number++;
+      convert(level, 0.0, residues, number, code);
       $fwrite(writer, "%0d\n", code);
     end
     $fclose(reader);
     $fclose(writer);
+    $fclose(residues);
   endtask
 
   // RUN
-  string parameters, levels_path, sine_path, inputs_path, codes_path;
+  string parameters, levels_path, sine_path, inputs_path, codes_path, residues_path;
   integer samples = 1024;
   integer cycles = 509;
   real amplitude = 0.59;
@@ -121,8 +134,9 @@ module model_tb;
     if ($value$plusargs("levels=%s", levels_path)) levels(levels_path);
     if ($value$plusargs("sine=%s", sine_path)) sine(sine_path, samples, cycles, amplitude);
     if ($value$plusargs("inputs=%s", inputs_path)) begin
-      if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "model_tb: +inputs needs +codes");
-      inputs(inputs_path, codes_path);
+      if (!$value$plusargs("codes=%s", codes_path) || !$value$plusargs("residues=%s", residues_path))
+        $fatal(1, "model_tb: +inputs needs +codes and +residues");
+      inputs(inputs_path, codes_path, residues_path);
     end
     $finish;
   end
