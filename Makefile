@@ -5,7 +5,7 @@ CELLS := cdac rstring bias preamp latch phases
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cells logic layout convert test clean crossings weights-mismatch trial-copy datasheet flow flow-plot
+.PHONY: all cells logic layout convert test clean crossings weights-mismatch trial-copy agree-ideal datasheet flow flow-plot
 all: cells logic layout
 
 # SCHEMATICS
@@ -94,6 +94,26 @@ trial-copy:
 	  echo "The convert bench on a copy patched with tests/cases/trial_at_track_end.patch (extracted DAC core)."; \
 	  for corner in tt ff; do echo; grep -E '^(convert|row)' $(TRIAL_COPY)/build/convert-$$corner.log; done; } > doc/records/trial-copy.txt
 	@grep -q 'convert ff:' doc/records/trial-copy.txt
+
+# IDEAL MODEL IN THE AGREE BENCH
+# The agree bench at tt on a copy whose model runs its ideal parameters, which the residue
+# check must tell apart from the model on the block runs' parameters. signoff sim exits 1 when
+# that copy misses agree_residue, as it should, so the record is judged by its figures instead.
+AGREE_IDEAL := build/agree-ideal
+AGREE_IDEAL_RUN ?= build/agree-tt
+agree-ideal:
+	rm -rf $(AGREE_IDEAL) && mkdir -p $(AGREE_IDEAL)
+	tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(AGREE_IDEAL)
+	echo "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ', with uncommitted changes')" > $(AGREE_IDEAL)/source.txt
+	cd $(AGREE_IDEAL) && patch -p1 < tests/cases/agree_ideal_model.patch && $(MAKE) all
+	-cd $(AGREE_IDEAL) && signoff sim signoff/datsplice.toml agree --corner tt --out $(AGREE_IDEAL_RUN) > agree-tt.log 2>&1
+	@mkdir -p doc/records
+	cd $(AGREE_IDEAL) && { echo "Written by make agree-ideal on $$(date -u +%Y-%m-%d), from a copy of commit $$(cat source.txt)."; \
+	  echo "Command: signoff sim signoff/datsplice.toml agree --corner tt, on a copy patched with"; \
+	  echo "tests/cases/agree_ideal_model.patch (the model on its ideal parameters, extracted DAC core)."; \
+	  echo; grep -E '^(agree|row)' agree-tt.log; \
+	  echo; grep -E '^(code_diff|residue)' $(AGREE_IDEAL_RUN)/spec/agree/tt/command.log; } > $(CURDIR)/doc/records/agree-ideal-tt.txt
+	@grep -q '^residue_lsb = ' doc/records/agree-ideal-tt.txt || { cat $(AGREE_IDEAL)/agree-tt.log; exit 1; }
 
 # DATASHEET
 # Plots from the run folders of the last sign-off run, drawn by Debian's gnuplot-nox
