@@ -33,20 +33,30 @@ vinput input_source 0 pwl(0 0 90n 0 91n 1.2 170n 1.2 171n 0
 rinput input_source vin 1k
 
 * REGISTER OUTPUTS
-* MSB trial pattern 1000 with tap 0, held as in track.
-vhigh high 0 {vddd}
-xdrive6 high 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
-xdrive5 0 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
-xdrive4 0 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
-xdrive3 0 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
-xselect0 high 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
+* As in the converter, the register holds the last conversion's code until the edge that starts
+* track, then loads the MSB trial (b6..b3 = 1000, tap 0) and holds it through track. Each change
+* comes 0.3 ns after its clock edge. The conversion from 50 ns ends at code 0 (0000, tap 0), so
+* all 16 units leave vss for the rising step at 90 ns, and the one from 130 ns ends at code 127
+* (1111, tap 7), so all 16 leave vref (bt 7/8 of it) for the falling step at 170 ns. The MSB
+* trial is held from 170 ns to the end, through the long fourth track phase.
+vb6 b6_in 0 pwl(0 {vddd} 50.3n {vddd} 50.5n 0 90.3n 0 90.5n {vddd})
+vb5 b5_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
+vb4 b4_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
+vb3 b3_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
+vsel0 sel0_in 0 pwl(0 {vddd} 130.3n {vddd} 130.5n 0 170.3n 0 170.5n {vddd})
+vsel7 sel7_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
+xdrive6 b6_in 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
+xdrive5 b5_in 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
+xdrive4 b4_in 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
+xdrive3 b3_in 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
+xselect0 sel0_in 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
 xselect1 0 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
 xselect2 0 0 0 vddd vddd sel2 sky130_fd_sc_hd__buf_2
 xselect3 0 0 0 vddd vddd sel3 sky130_fd_sc_hd__buf_2
 xselect4 0 0 0 vddd vddd sel4 sky130_fd_sc_hd__buf_2
 xselect5 0 0 0 vddd vddd sel5 sky130_fd_sc_hd__buf_2
 xselect6 0 0 0 vddd vddd sel6 sky130_fd_sc_hd__buf_2
-xselect7 0 0 0 vddd vddd sel7 sky130_fd_sc_hd__buf_2
+xselect7 sel7_in 0 0 vddd vddd sel7 sky130_fd_sc_hd__buf_2
 
 * DAC, STRING, PHASES AND PREAMP LOAD
 * The latch is left off the preamp outputs so that its kickback does not mix into the figure.
@@ -60,6 +70,18 @@ xbias vbp vdda 0 bias
 ctop top 0 6f
 cbt bt 0 4f
 cvin vin 0 2f
+cb6 b6 0 2f
+cb5 b5 0 2f
+cb4 b4 0 2f
+cb3 b3 0 2f
+csel0 sel0 0 2f
+csel1 sel1 0 2f
+csel2 sel2 0 2f
+csel3 sel3 0 2f
+csel4 sel4 0 2f
+csel5 sel5 0 2f
+csel6 sel6 0 2f
+csel7 sel7 0 2f
 crst rst_top 0 2f
 csmp smp 0 2f
 csmpb smp_b 0 2f
