@@ -58,17 +58,21 @@ xselect5 0 0 0 vddd vddd sel5 sky130_fd_sc_hd__buf_2
 xselect6 0 0 0 vddd vddd sel6 sky130_fd_sc_hd__buf_2
 xselect7 sel7_in 0 0 vddd vddd sel7 sky130_fd_sc_hd__buf_2
 
-* DAC, STRING, PHASES AND PREAMP LOAD
-* The latch is left off the preamp outputs so that its kickback does not mix into the figure.
+* DAC, STRING, PHASES, PREAMP AND LATCH
+* lclk is held low, so the StrongARM stays in precharge and its inputs load the preamplifier as
+* they do between latch edges in the converter, without its kickback.
 xphases clk trk rst_top smp smp_b cnv lclk vdda 0 phases
 xdac top vin vref vcm bt b6 b5 b4 b3 rst_top smp smp_b cnv vdda 0 cdac
 xstring vref 0 bt sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cnv vdda rstring
 xpreamp top vcm outp outn vbp vdda 0 preamp
+xlatch outp outn 0 cmp vdda 0 latch
 xbias vbp vdda 0 bias
 
 * WIRE ESTIMATES
 ctop top 0 6f
 cbt bt 0 4f
+cwire_p outp 0 2f
+cwire_n outn 0 2f
 cvin vin 0 2f
 cb6 b6 0 2f
 cb5 b5 0 2f
