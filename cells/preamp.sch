@@ -159,13 +159,13 @@ N 560 -180 900 -180 {}
 T {40 um2 a device, 1.7 mV sigma;} -100 -240 0 0 0.2 0.2 {}
 T {well on vdda for headroom at ff} -100 -225 0 0 0.2 0.2 {}
 T {matches MI1} 600 -240 0 0 0.2 0.2 {}
-T {5 uA a side, tail 1.22 V at tt} 150 -150 0 0 0.2 0.2 {}
+T {5 uA a side, tail 1.21 V at tt} 150 -150 0 0 0.2 0.2 {}
 B 4 140 -108 740 70 {fill=0 dash=5}
 T {loads} 150 -100 0 0 0.4 0.4 {}
 N 320 -150 320 -30 {}
 N 520 -150 520 -30 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=ML1
-W=3
+W=5
 L=3
 nf=1
 mult=1
@@ -179,7 +179,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 1 {name=ML2
-W=3
+W=5
 L=3
 nf=1
 mult=1
@@ -204,11 +204,13 @@ N 320 30 320 100 {}
 N 520 30 520 100 {}
 N -200 -120 320 -120 {}
 N 520 -120 900 -120 {}
-T {regular nfet, matches better than lvt;} -100 20 0 0 0.2 0.2 {}
-T {gain 1.7 with outputs near 0.75 V, so that} -100 35 0 0 0.2 0.2 {}
-T {the pair stays saturated with all 10 uA on one side} -100 50 0 0 0.2 0.2 {}
+T {regular nfet 5/3: matches better than lvt, and its} -190 10 0 0 0.2 0.2 {}
+T {0.70 V suits the StrongARM pair; gain 1.3 at tt} -190 25 0 0 0.2 0.2 {}
+T {whole tail on one side at ff, 1.62 V, 85 C, inp 0.1 V:} -190 40 0 0 0.2 0.2 {}
+T {pair in triode (VSD 32 mV), top plate within 0.31 mV} -190 55 0 0 0.2 0.2 {}
+T {16 ns after the step} -190 70 0 0 0.2 0.2 {}
 T {matches ML1} 600 20 0 0 0.2 0.2 {}
-T {outp, outn 0.75 V at tt} 340 40 0 0 0.2 0.2 {}
+T {outp, outn 0.70 V at tt} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -60 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 N 420 -90 320 -90 {}
 N 420 -30 520 -30 {}
