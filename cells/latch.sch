@@ -140,14 +140,14 @@ C {lab_pin.sym} 180 -180 0 1 {name=l_MI1_b lab=vss}
 C {lab_pin.sym} 420 -180 0 0 {name=l_MI2_b lab=vss}
 C {lab_pin.sym} 300 -60 0 1 {name=l_MC_b lab=vss}
 T {regular nfet, 4 um2 for 1.7 mV sigma;} -240 -160 0 0 0.2 0.2 {}
-T {needs the 0.75 V preamp output} -240 -145 0 0 0.2 0.2 {}
+T {needs the 0.70 V preamp output} -240 -145 0 0 0.2 0.2 {}
 T {matches MI1} 580 -160 0 0 0.2 0.2 {}
 T {tail, minimum} 400 -70 0 0 0.2 0.2 {}
-T {1 mV resolves in 2.0 ns at tt} 110 15 0 0 0.2 0.2 {}
+T {1 mV resolves in 2.8 ns at tt} 110 15 0 0 0.2 0.2 {}
 T {4 / 0.3 for matching} 235 -290 0 0 0.2 0.2 {}
 T {regeneration,} 250 -465 0 0 0.2 0.2 {}
 T {2 / 0.3 for matching} 250 -450 0 0 0.2 0.2 {}
-T {inputs at 0.75 V at tt} -240 -120 0 0 0.2 0.2 {}
+T {inputs at 0.70 V at tt} -240 -120 0 0 0.2 0.2 {}
 B 4 -230 -500 90 -195 {fill=0 dash=5}
 T {precharge} -220 -492 0 0 0.4 0.4 {}
 B 4 570 -500 875 -195 {fill=0 dash=5}
