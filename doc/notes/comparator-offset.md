@@ -27,7 +27,7 @@ It met the offset row (0.341, 0.356 and 0.338 LSB at tt, ss and ff, 30 samples e
 
 Attempt 2: the loads widen to 2.5/3 um, so that the pair stays saturated in that case (outputs 0.77 V at tt, gain 1.5 to 2.1), and the StrongARM's regeneration devices grow, NMOS to 4/0.3 um (3.1 mV sigma against 4.4) and PMOS to 2/0.3 um (7.6 mV against 15), to make up for the lower gain. It gave 0.342, 0.351 and 0.338 LSB at tt, ss and ff, and met dac_settle, with 4 % of margin left at ff with 1.62 V.
 
-Attempt 3 (the design now): the loads widen once more, to 3/3 um (outputs 0.75 V at tt). Figures from `signoff run signoff/datsplice.toml` on a clean clone of commit d9c55d5 (30 fixed-seed samples a corner, schematic cells):
+Attempt 3: the loads widen once more, to 3/3 um (outputs 0.75 V at tt). Figures from `signoff run signoff/datsplice.toml` on a clean clone of commit d9c55d5 (30 fixed-seed samples a corner, schematic cells):
 
 | corner | offset sigma | mean | range over 30 samples | preamp gain |
 |---|---|---|---|---|
@@ -40,6 +40,16 @@ A mean plus three sigma stays within 1.13 LSB at every corner, inside the plan's
 A sigma estimated from 30 samples is uncertain by about 13 % (one standard error), so the margin to 0.5 LSB is about three standard errors at every corner. An earlier run of attempt 1, with the bench's bare reset switch and 6 fF of top-plate wiring, gave 0.416, 0.433 and 0.414 LSB at tt, ss and ff; the added devices draw a different sequence of mismatch values, which is within that uncertainty.
 
 The price is input capacitance: the 40 um2 pair loads the top plate, and alpha fell from 0.940 to 0.850 at tt and from 0.926 to 0.827 at ff (capacitors low), against the row's 0.8, with the extracted DAC core in the same run. The comparator resolves 1 mV in 2.03 ns at tt and 3.02 ns at ss (comparator bench), against 10 ns.
+
+Attempt 4 (the design now): the loads widen to 5/3 um, because with 3/3 um the pair still went into triode with the whole tail on one side at ff, 1.62 V, 85 C, and slowed the top plate (see "Preamplifier pair in triode slowed the top plate"). The gain falls to 1.29 at tt, and the load and latch shares of the offset grow with it. Figures from `signoff sim signoff/datsplice.toml offset --corner tt,ss,ff --samples 30` on the sheet of commit 294a437 (schematic cells):
+
+| corner | offset sigma | mean | range over 30 samples | preamp gain |
+|---|---|---|---|---|
+| tt | 0.359 LSB (3.4 mV) | -0.024 LSB | -8.8 to +5.7 mV | 1.24 to 1.35 |
+| ss | 0.369 LSB (3.5 mV) | 0.021 LSB | -8.3 to +6.3 mV | 1.13 to 1.25 |
+| ff | 0.353 LSB (3.3 mV) | -0.099 LSB | -9.6 to +4.8 mV | 1.39 to 1.48 |
+
+A mean plus three sigma stays within 1.16 LSB. The comparator resolves 1 mV in 2.82, 4.19 and 1.95 ns at tt, ss and ff, and alpha is 0.850, 0.865 and 0.827 (same commit, comparator and weights benches, the latter on the extracted DAC core).
 
 Helpers explored other sizes in scratch runs before attempt 1; their records were lost when the machine they ran on was shut down, so none of their figures is quoted and none counts as a recorded attempt.
 

@@ -4,4 +4,18 @@ A copy of the cdac with a deliberately slow top-plate reset switch left the bott
 
 Cause: the sampled charge is the difference between the bottom plates and the top plate, and the first measure looked only at the bottom plates.
 
-Fix: track.error_mv is the worse of the bottom-plate error and |v(top) - vcm| at the sampling instant. Both parts are printed as well. At ss the top plate is the weaker part (0.58 mV, schematic, track bench), because the 0.9 um reset NMOS slews for about 17 ns after a full-scale step.
+Fix: track.error_mv is the worse of the bottom-plate error and |v(top) - vcm| at the sampling instant. Both parts are printed as well.
+
+## The top plate is the weaker part at ss
+
+The track deck drives the register outputs as the converter does: code 0 (b6..b3 = 0000, tap 0) in the conversion before the 0 to 1.2 V step and code 127 (1111, tap 7) in the one before the 1.2 to 0 V step, and the MSB trial (1000, tap 0) through each track phase, so that all 16 units move; the preamplifier carries the latch, held in precharge, as its load. An earlier deck held b6 and tap 0 through conversion, so its rising step moved only 8 of the 16 units.
+
+At ss the rising step after code 0 lifts all 16 bottom plates from vss through the sampling gates faster than the reset switch can hold the top plate, which rises to 1.49 V. The cdac's 1.5/0.15 um reset NMOS then brings it back within 0.1 V of vcm in 23 ns and within 1 mV in 39 ns, so the top plate is the larger part at the sampling instant. On the extracted DAC core with schematic phases, preamp and latch (`signoff sim signoff/datsplice.toml track --corner ss`):
+
+| deck | track.error_mv at ss | top plate | bottom plates |
+|---|---|---|---|
+| b6 and tap 0 held, no latch (commit 3a66af5) | 0.568 mV | 0.568 mV | 0.311 mV |
+| codes 0 and 127, no latch (commit 86afe5f) | 0.680 mV | 0.680 mV | 0.361 mV |
+| codes 0 and 127, latch load, preamp loads 5/3 um (commit 294a437) | 0.680 mV | 0.680 mV | 0.361 mV |
+
+The figure stays under a third of the 2.3 mV bound. At tt and ff it reads 0.005 mV and 0.0002 mV, and the sampling time constants (tau_*_ns) did not move: 1.58 to 1.79 ns at tt, 3.15 to 3.72 ns at ss and 1.20 to 1.32 ns at ff. The 23 ns and 39 ns come from the waveform of the ss run of commit 86afe5f.
