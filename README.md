@@ -26,9 +26,11 @@ sampled, so the nonlinear capacitance on the top plate does not bend the transfe
 
 ## Results
 
-The figures come from `signoff run signoff/datsplice.toml` on a clean clone of commit 9fbd06c
-(SIGNOFF PASS, 1343 s with the build on 8 cores), except where a row names another run. The
-datasheet (`doc/datasheet.md`) gives the same results as a customer reads them, with its plots. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
+The figures come from `signoff run` on a clean clone of commit cf2b611, with the five
+configurations side by side as `.ci/run` runs them (datsplice and cdac SIGNOFF PASS, the others
+SIGNOFF OPEN with only pending rows failing; 1257 s and 125 CPU minutes with the build on 8 cores),
+except where a row names another run. The datasheet (`doc/datasheet.md`) gives the same results as
+a customer reads them, with its plots. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The source
 column says what was simulated: "schematic" is the transistor-level netlist of the xschem sheets and
 the register's gate netlist; "extracted core" means that the DAC core (cdac) is the extraction of its
@@ -38,33 +40,38 @@ extracted core.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
-| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.03 | 3.02 | 1.43 | schematic | met |
-| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.929 | extracted core | met |
-| sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.005 | 0.568 | 0.001 | extracted core | met |
+| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.82 | 4.19 | 1.95 | schematic | met |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.139 | extracted core | met |
+| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.619 (85 C) | 0.305 (1.62 V) | extracted core | met |
+| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.005 | 0.680 | 0.001 | extracted core | met |
 | largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core | met |
-| power from vdda, vddd and vref (uW) | at most 150, tt | 68.7 | 53.4 | 96.3 | extracted core | met |
+| power from vdda, vddd and vref (uW) | at most 150, tt | 68.6 | 53.3 | 96.5 | extracted core | met |
 | of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core | |
 | of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core | |
-| bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.096 | 0 | schematic | met |
-| final preamplifier tail current (uA) | 5 to 20 | 9.99 | 7.75 | 13.88 | schematic | met |
-| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.087 | 0.078 | 0.115 | extracted core | met |
-| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.231 | 1.318 | 1.170 | extracted core | met |
+| bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.095 | 0 | schematic | met |
+| final preamplifier tail current (uA) | 5 to 20 | 9.99 | 7.75 | 13.89 | schematic | met |
+| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.080 | 0.076 | 0.106 | extracted core | met |
+| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.231 | 1.318 | 1.168 | extracted core | met |
 | rst_top to smp at the end of track (ns) | at least 0.3 | 0.641 | 0.955 | 0.492 | schematic | met |
 | smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.417 | 0.580 | 0.342 | schematic | met |
-| comparator offset referred to vin, sigma of 30 samples (LSB) | at most 0.5 | 0.345 | 0.354 | 0.340 | schematic | met |
-| mean of the same 30 samples (LSB) | | -0.035 | 0.011 | -0.109 | schematic | |
-| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.045 | 0.047 | extracted core | met |
+| comparator offset referred to vin, sigma of 30 samples (LSB) | at most 0.5 | 0.359 | 0.369 | 0.353 | schematic | met |
+| mean of the same 30 samples (LSB) | | -0.024 | 0.021 | -0.099 | schematic | |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.044 | 0.047 | extracted core | met |
 | top-plate divider alpha | at least 0.8 | 0.850 | 0.865 | 0.827 | extracted core | met |
 | DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | 0.250 | 0.944 | 0.290 | extracted core | met |
 | DNL of the model without mismatch (LSB) | at most 0.5 | 0.038 | 0.045 | 0.045 | model | met |
 | DNL yield, 40 samples at ss | at least 0.95 | | 1.00 | | model | met |
 | INL in 40 samples at ss, worst (LSB, stretch) | at most 0.3 | | 0.116 | | model | met |
-| SNDR, near-Nyquist sine (dB, stretch) | at least 41 | 43.56 | 43.22 | 43.50 | model | met |
+| SNDR, near-Nyquist sine (dB, stretch) | at least 41 | 43.54 | 43.19 | 43.48 | model | met |
 | model against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core | met |
+| model against transistor top-plate residue within 4 LSB of vcm, referred to vin (LSB) | at most 0.25 | 0.018 | 0.152 | 0.012 | model and extracted core | met |
 | register bench failures, around the ideal model | 0 | 0 | | | RTL | met |
 | register outputs unknown after reset | 0 | 0 | | | gate netlist | met |
 | routed register: violations | 0 | 0 | | | OpenROAD | met |
 | routed register: slack at the slow and fast pair, 5 % derate (ns) | at least 0 | 0.134, 0.113 | | | OpenROAD | met |
+| string subDAC settling, drawn and extracted (mV) | at most 2.3 | | | | not drawn | pending |
+| comparator resolve time, drawn and extracted (ns) | at most 10 | 2.82 | 4.19 | 1.95 | schematic | pending |
+| sampled input with the phases drawn and extracted (mV) | at most 2.3 | | | | not drawn | pending |
 
 All 16 inputs convert to their ideal codes at every corner, and the model gives the same codes.
 The same run catches the three planted faults of the converter. The StrongARM with one inner
@@ -80,11 +87,15 @@ schematic, and catches the planted unit swap (`tests/faults/cdac_unit_swap.patch
 
 ![DAC core layout](doc/cdac_layout.png)
 
-Offset. Without mismatch the offset bench reads +0.010, +0.057 and -0.063 LSB at tt, ss and ff
-(`signoff sim signoff/datsplice.toml offset --corner CORNER --samples 0` on commit d9c55d5), and the
-weights deck on the extracted core puts the DAC's own offset (the reset pedestal that the dummy
-switch leaves) at -0.005, -0.047 and +0.070 LSB in the sign-off run. The converter's systematic offset is thus
-under 0.1 LSB at every corner; the converter has no trim.
+Offset. The offset bench's trial includes the reset pedestal, so its figure is the converter's
+offset before trim, not the comparator's alone. Without mismatch it reads +0.010, +0.057 and
+-0.057 LSB at tt, ss and ff, and the weights deck on the extracted core puts the DAC's own share
+(the reset pedestal that the dummy switch leaves) at -0.004, -0.047 and +0.070 LSB (the model's
+block runs in the sign-off run above). The model takes the comparator's share as the offset bench's
+figure less the pedestal and the pedestal from the weights deck, so the pedestal is counted once,
+and its transfer's offset without mismatch is +0.005, +0.052 and -0.065 LSB. The converter's
+systematic offset is thus under 0.1 LSB at every corner, and its spread is the sigma of 0.35 to
+0.37 LSB above; the converter has no trim.
 
 Reference. vref feeds the string (eight res_high_po segments, 150 kOhm at typical), which draws 8 uA
 at 1.2 V, plus the DAC's switching charge: 12.2 uW from vref at tt is a mean current of 10.2 uA.
@@ -103,18 +114,35 @@ bisection with the noise off, and a 1024-sample sine of 509 cycles. `scripts/lin
 DNL, INL and SNDR. Each weight and tap is the sampled vin that returns the top plate to vcm at the
 latch instant, as the weights deck takes it. The comparator offset is the offset bench's less the
 reset pedestal, which the weights deck's all-zero level holds already. The sampling lag is the
-track time constant against vin. A model sample took 61 to 73 s at ss in the sign-off run.
+track time constant against vin. A model sample took 44 to 50 s at ss in the sign-off run.
+
+Two checks see the model itself, since the 16 inputs sit at code centres and a model error moves a
+code only beyond 0.5 LSB. The agree bench compares the model's top-plate residue with the
+transistors' at every latch instant within 4 LSB of vcm, for decisions of the same trial code,
+referred to vin (`scripts/residue.tcl`), and the project's row agree_residue holds it within
+0.25 LSB. The model on its ideal parameters reads 0.665 LSB there at tt, while its codes still
+agree (`make agree-ideal`, `doc/records/agree-ideal-tt.txt`). At ss the worst of 0.152 LSB falls on
+inputs that follow a full-scale step, where the transistors' top plate is about 1 mV higher than
+the model's: the reset switch has not quite returned the top plate to vcm by the sampling instant,
+the same effect that the track row reads at ss (0.68 mV), and the model has no term for it.
+`tests/test_model.tcl` runs the model in Icarus on typed parameter files and checks the transition
+levels that the charge equation gives, with errors of both signs and a noise case, and a copy with
+the offset's sign flipped (`tests/cases/model_offset_sign.patch`) must fail it.
 
 The comparator's input noise is an estimate from .noise of the preamplifier, with the latch as its
-load (`benches/noise.sp`): 0.325, 0.316 and 0.343 mV rms at tt, ss and ff, a little above the plan's
-0.3 mV aim, which is not a row. The model adds it, referred to vin, at each decision of the sine.
+load (`benches/noise.sp`): 0.362, 0.349 and 0.386 mV rms at tt, ss and ff (the model's block runs in
+the sign-off run above), above the plan's 0.3 mV aim, which is not a row. The latch's own noise is
+left out, and the preamplifier's gain of 1.2 to 1.4 hardly divides it, so the true figure may be up
+to about 1.5 times the estimate. The model adds the estimate, referred to vin, at each decision of
+the sine.
 
 The first review's case of a register that loads its first trial at the edge that ends track was run
 on a patched copy (`make trial-copy`, `doc/records/trial-copy.txt`). The top plate stayed in range,
 because cnv rises about 1 ns after the bit lines settle; the register keeps the safer order.
 
-The sign-off verdict is SIGNOFF PASS for both configurations. `signoff/pending` names no row and no
-part of the specification.
+The sign-off verdict is SIGNOFF PASS for datsplice.toml and cdac.toml. rstring.toml,
+comparator.toml and phases.toml end SIGNOFF OPEN: their blocks are not drawn yet, so their rows
+stand in `signoff/pending`, with the drawing steps still to come.
 
 ## Ports
 
@@ -129,7 +157,7 @@ part of the specification.
 | clk | input | 25 MHz, about 50 % duty |
 | rst_n | input | asynchronous reset, low active, released through a two-stage synchroniser |
 | d6..d0 | output | code of the last conversion, changes at the rising edge that ends it |
-| valid | output | high for the clock after d changes |
+| valid | output | high for one clock, rising at the edge at which d changes |
 
 ## Blocks
 
@@ -138,7 +166,7 @@ part of the specification.
 | cdac | `cells/cdac.sch` | 16 active 4 by 4 um MIM units (8, 4, 2, 1 and the termination) and 20 dummies, lvt sampling gates, matched vref and vss switches, top-plate reset NMOS |
 | rstring | `cells/rstring.sch` | eight res_high_po segments (150 kOhm at typical) and an 8:1 lvt mux onto bt, enabled by cnv |
 | bias | `cells/bias.sch` | constant-gm reference with a res_high_po resistor and a start-up branch that turns itself off |
-| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 40/1 um, nfet_01v8 diode loads of 3/3 um (gain about 1.7), 10 uA tail mirrored from vbp |
+| preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 40/1 um, nfet_01v8 diode loads of 5/3 um (gain about 1.3), 10 uA tail mirrored from vbp |
 | latch | `cells/latch.sch` | StrongARM with an nfet_01v8 input pair of 8/0.5 um and regeneration devices of 4/0.3 um (NMOS) and 2/0.3 um (PMOS), all four inner nodes precharged, and a NAND SR latch |
 | phases | `cells/phases.sch` | interlocked inverter chains that order rst_top, smp, smp_b and cnv, and make lclk |
 | sar_logic | `rtl/sar_logic.sv` | state counter, trial and result registers, tap decoder, output register, reset synchroniser |
@@ -172,8 +200,11 @@ make test      # builds everything and runs the project's own tests
 `signoff run signoff/datsplice.toml` runs every bench at the tt, ss and ff corners, the planted faults
 and the checks of the locked limits. `signoff run signoff/cdac.toml` checks the drawn DAC core: DRC,
 LVS against the cdac schematic, extraction, the cdac_settle deck on the extraction alone, and the
-planted layout fault. `.ci/run` builds from source, runs both, prints the pending list and runs the
-tests.
+planted layout fault. `signoff/rstring.toml`, `signoff/comparator.toml` and `signoff/phases.toml`
+hold the locked rows of the string subDAC, the comparator and the phases. Those blocks are not drawn
+yet, so their rows stand in the pending list (the comparator row is met on the schematics).
+`.ci/run` builds from source, runs the five configurations side by side, each in its own
+build/signoff/NAME, prints the pending list, runs the tests and prints its wall and CPU time.
 
 Other targets:
 
@@ -186,6 +217,7 @@ make schematics         # rewrites the cdac, rstring and phases sheets from thei
 make flow               # the register's OpenROAD flow and its slack, in build/flow
 make flow-plot          # doc/sar_logic_routed.png, OpenROAD under Xvfb, after make flow
 make trial-copy         # the convert bench on a register that loads its first trial at the end of track
+make agree-ideal        # the agree bench at tt with the model on ideal parameters, into doc/records
 make datasheet          # the datasheet's plots from the last sign-off run, with gnuplot-nox
 ```
 
@@ -195,11 +227,12 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 
 | run | time |
 |---|---|
-| `signoff run signoff/datsplice.toml` with the build, on a clean clone of commit 9fbd06c | 1343 s |
-| convert bench with the extracted DAC core, in that run, at ss | 601 s |
-| agree bench (block runs, convert deck and model), in that run, tt, ss and ff | 677 s, 693 s and 673 s |
-| model bench, one sample at ss, in that run | 61 to 73 s |
-| register flow and slack, in that run | 97 s |
-| offset bench, one mismatch sample | 6 to 9 s |
+| the five `signoff run`s side by side with the build, on a clean clone of commit cf2b611 | 1257 s wall, 125 CPU minutes |
+| convert bench with the extracted DAC core, in that run, at tt, ss and ff | 776 s, 728 s and 741 s |
+| agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 744 s, 755 s and 734 s |
+| model bench, one sample at ss, in that run | 44 to 50 s |
+| offset bench, one mismatch sample | 4 to 9 s |
 
-The agree and convert benches dominate CI. Their corners run side by side, beside the 43 model runs.
+The agree and convert benches dominate CI. Their corners run side by side, beside the 43 model runs,
+and the four small configurations run beside them. The times of single runs are read from their run
+folders and include the load of the whole run.

@@ -37,7 +37,7 @@ top plate does not bend the transfer.
 | clk | input | 25 MHz, about 50 % duty |
 | rst_n | input | asynchronous reset, low active, released through a two-stage synchroniser |
 | d6..d0 | output | code of the last conversion, changes at the rising edge that ends it |
-| valid | output | high for the clock after d changes |
+| valid | output | high for one clock, rising at the edge at which d changes |
 
 ## Operating conditions
 
@@ -72,7 +72,8 @@ first track phase lasts until the synchroniser has released the register, two cl
 ## Results
 
 Every figure below comes from `signoff run signoff/datsplice.toml` on a clean clone of commit
-9fbd06c (SIGNOFF PASS, 1343 s with the build on 8 cores), unless its row says otherwise. The
+cf2b611 (SIGNOFF PASS, run beside the other four configurations as CI runs them, 1257 s with the
+build on 8 cores), unless its row says otherwise. The
 corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V,
 85 C, resistors and capacitors low). The source column says what was simulated. "Schematic" is the
 transistor netlist of the xschem sheets and the register's gate netlist. "Extracted core" means
@@ -84,41 +85,48 @@ and sampling lag come from block runs of the same corner and sample on the extra
 |---|---|---|---|---|---|
 | code error of the 16 stepped inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core |
 | model codes against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core |
+| model against transistor top-plate residue within 4 LSB of vcm (LSB) | at most 0.25 | 0.018 | 0.152 | 0.012 | model and extracted core |
 | DNL without mismatch (LSB) | at most 0.5 | 0.038 | 0.045 | 0.045 | model |
-| INL without mismatch (LSB) | | 0.032 | 0.072 | 0.035 | model |
+| INL without mismatch (LSB) | | 0.032 | 0.073 | 0.035 | model |
 | DNL yield, 40 mismatch samples within 0.5 LSB | at least 0.95 | | 1.00 (40 of 40) | | model |
-| worst DNL of the 40 samples (LSB) | | | 0.114 | | model |
+| worst DNL of the 40 samples (LSB) | | | 0.115 | | model |
 | worst INL of the 40 samples (LSB) | at most 0.3 | | 0.116 | | model |
-| SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.56 | 43.22 | 43.50 | model |
-| SNDR over the 40 samples (dB) | | | 43.10 to 43.61 | | model |
-| ENOB (bits) | | 6.94 | 6.89 | 6.93 | model |
-| offset before trim, comparator alone: mean of 30 samples (LSB) | | -0.035 | 0.011 | -0.109 | schematic |
-| offset before trim, comparator alone: sigma of 30 samples (LSB) | at most 0.5 | 0.345 | 0.354 | 0.340 | schematic |
-| offset of the transfer without mismatch (LSB) | | 0.005 | 0.052 | -0.072 | model |
-| gain error of the transfer (%) | | -0.036 | -0.035 | -0.040 | model |
-| comparator input noise, estimate from .noise (mV rms) | | 0.325 | 0.316 | 0.343 | schematic |
-| the same referred to vin (LSB rms) | | 0.041 | 0.039 | 0.044 | schematic |
-| power, all supplies (uW) | at most 150 at tt | 68.7 | 53.4 | 96.3 | extracted core |
-| of which vdda (uW) | | 38.6 | 28.1 | 58.1 | extracted core |
+| SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.54 | 43.19 | 43.48 | model |
+| SNDR over the 40 samples (dB) | | | 43.16 to 43.59 | | model |
+| ENOB (bits) | | 6.94 | 6.88 | 6.93 | model |
+| converter offset before trim, comparator mismatch and reset pedestal: mean of 30 samples (LSB) | | -0.024 | 0.021 | -0.099 | schematic with the DAC core's pedestal |
+| converter offset before trim: sigma of 30 samples (LSB) | at most 0.5 | 0.359 | 0.369 | 0.353 | schematic with the DAC core's pedestal |
+| offset of the transfer without mismatch (LSB) | | 0.005 | 0.052 | -0.065 | model |
+| gain error of the transfer (%) | | -0.035 | -0.035 | -0.040 | model |
+| comparator input noise, estimate from .noise without the latch's own noise (mV rms) | | 0.362 | 0.349 | 0.386 | schematic |
+| the same referred to vin (LSB rms) | | 0.046 | 0.043 | 0.050 | schematic |
+| power, all supplies (uW) | at most 150 at tt | 68.6 | 53.3 | 96.5 | extracted core |
+| of which vdda (uW) | | 38.5 | 28.0 | 58.2 | extracted core |
 | of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core |
 | of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core |
-| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.03 | 3.02 | 1.43 | schematic |
-| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.929 | extracted core |
-| sampled-input error after a 0 to 1.2 V step (mV) | at most 2.3 | 0.005 | 0.568 | 0.001 | extracted core |
-| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.045 | 0.047 | extracted core |
+| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.82 | 4.19 | 1.95 | schematic |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.139 | extracted core |
+| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.619 | 0.305 | extracted core |
+| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.005 | 0.680 | 0.001 | extracted core |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.044 | 0.047 | extracted core |
 | top-plate divider alpha | at least 0.8 | 0.850 | 0.865 | 0.827 | extracted core |
-| bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.096 | 0 | schematic |
+| bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.095 | 0 | schematic |
 
-Offset is given before trim. The comparator's offset sigma of about 0.35 LSB (3.3 mV) is the
-spread that a part shows, because the converter has no trim. Over the 30 samples at each corner it
-ranged from -1.07 to +0.59 LSB. The transfer's own offset without mismatch is the reset
-pedestal that the DAC keeps, under 0.1 LSB. A positive offset reads high.
+Offset is given before trim. The offset bench decides with the DAC core's reset group on the top
+plate, so its figure holds the reset pedestal as well as the comparator's mismatch, and it is the
+converter's offset, not the comparator's alone. Its sigma of about 0.36 LSB (3.4 mV) is the spread
+that a part shows, because the converter has no trim. Over the 30 samples at each corner it ranged
+from -1.02 to +0.68 LSB. The offset of the transfer without mismatch (model) is the same quantity
+at the nominal part: the model takes the pedestal from the weights deck and the comparator's share
+as the offset bench's figure less that pedestal, so the pedestal is counted once. It is under
+0.1 LSB. A positive offset reads high.
 
 The noise is an estimate from .noise of the preamplifier, with the StrongARM's inputs as its
 load: the output noise from 1 kHz to 100 GHz divided by the low-frequency gain. ngspice has no
 periodic noise analysis, so the latch's own noise and the sampled kT/C noise (about 0.12 mV rms
-on 16 units) are not in it. The model adds the estimate, referred to vin, as Gaussian noise at each
-decision of the sine. It is about 0.04 LSB rms.
+on 16 units) are not in it. The preamplifier's gain of 1.2 to 1.4 hardly divides the latch's own
+noise, so the true input noise may be up to about 1.5 times the estimate. The model adds the
+estimate, referred to vin, as Gaussian noise at each decision of the sine. It is about 0.05 LSB rms.
 
 The register (sar_logic) goes through the kit's stock OpenROAD flow on sky130hd at a 40 ns clock
 in the same run. It routes with no violation, on a die of 64.9 by 64.9 um with 1160 um2 of cells.
@@ -129,7 +137,7 @@ the reset test finds no unknown output after the synchroniser releases.
 
 The drawn DAC core measures 49.98 by 66.36 um (3317 um2). `signoff run signoff/cdac.toml` finds
 no DRC error and an LVS match, and its top plate settles to 0.250, 0.944 and 0.290 mV at tt, ss
-and ff (run at commit d9c55d5).
+and ff (`signoff run signoff/cdac.toml` on the same clean clone of commit cf2b611).
 
 ## Plots
 
@@ -158,7 +166,7 @@ each bit step then halves the distance to vcm.
 ## Not measured
 
 - SNDR, DNL and INL on transistors: they come from the model alone, which the 16-input bench
-  compares with the transistors code for code.
+  compares with the transistors code for code and by the top-plate residue near each threshold.
 - The latch's own noise, the sampled kT/C noise and any noise in transient simulation.
 - The layout of the string, the comparator, the phases and the whole converter, so no converter
   area and no extracted figure for those blocks. The register's netlist in the converter benches
