@@ -208,3 +208,126 @@ It ran no simulation.
      - ``signoff run signoff/cdac.toml`` prints cdac_settle: 0.250, 0.944 and 0.290 mV at tt, ss
        and ff on the extraction of the drawn core at commit d9c55d5, with SIGNOFF PASS and the
        planted unit swap caught by LVS.
+
+Fourth review
+-------------
+
+A fourth review read the built converter from three sides (the analog cells and their benches, the
+model and its linearity code, and the drawn core with the register's flow), ran a few short ngspice,
+Icarus and Magic jobs in scratch copies, and read the outputs of a CI run. A further review then read
+the plan's new sections on drawn blocks, benches, model checks and CI time with the five locked
+limit files, without simulation. The findings on the drawing are covered as each block is drawn;
+until then each stands in the pending list, as said in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The split DAC of the specification holds the string subDAC as well as the array, but only the
+       array was planned to be drawn, so the string runs as a schematic with estimated loads in every
+       bench.
+     - serious
+     - The string is drawn by its own script with equal unit segments and end dummies, and gets a
+       configuration of kind analog with the locked row string_settle.
+     - Not covered yet. ``signoff/rstring.toml`` includes the locked row, which stands in the
+       pending list with the key rstring_layout until the string is drawn.
+   * - The track deck held b6 and tap 0 through conversion, so its 0 to 1.2 V step moved 8 of the
+       16 units. It read 0.568 mV at ss where the converter's own step leaves about 0.75 mV before
+       sampling.
+     - serious
+     - The deck drives code 0 before the rising step and code 127 before the falling one, with the
+       MSB trial through each track phase, so all 16 units move.
+     - The track row at every corner: 0.005, 0.680 and 0.001 mV at tt, ss and ff (0.568 mV at ss with the old deck) (sign-off run below). At ss the top plate
+       is the larger part (design note "A bottom-plate measure passed a slow reset switch").
+   * - At ff, 1.62 V, 85 C with vin = 1.2 V the first decision puts the top plate at 0.1 V, where
+       the preamplifier pair carries the whole tail with 20 mV across it. Its channel ties the
+       floating top plate to the preamplifier's output, and dac_settle_ff_low_supply read 1.50 mV.
+     - serious
+     - dac_settle and track load the preamplifier with the latch, held in precharge. The loads
+       widen from 3/3 to 5/3 um. The pair is still in triode there for a top plate under about
+       0.37 V (32 mV across it at 0.1 V), but its triode now costs about 0.2 mV against the DAC's
+       own 0.1 mV. Lower outputs would keep it saturated but cost the StrongARM its decision at ss
+       (design note "Preamplifier pair in triode slowed the top plate", attempts 5 and 6).
+     - dac_settle and its two crossing rows. With the latch load and the old loads the deck read
+       1.68 mV at ff with 1.62 V. In the sign-off run below: 0.172, 0.499 and 0.139 mV at tt, ss and ff, 0.305 mV at ff with 1.62 V and 0.619 mV at ss with 85 C (the last two are the string's tap step and the first decision at 1.2 V). The offset row
+       holds: sigma 0.359, 0.369 and 0.353 LSB over 30 samples at tt, ss and ff, and the comparator resolves 1 mV in 2.82, 4.19 and 1.95 ns.
+   * - The 16 agree inputs sit at code centres and the transistor codes equal the ideal ones, so a
+       model that always returns ideal codes, or one with 0.3 LSB errors, reads code_diff_lsb = 0.
+     - serious
+     - The agree bench also compares the model's top-plate residue with the transistors' at every
+       latch instant within 4 LSB of vcm, referred to vin, for decisions of the same trial code.
+     - The project's row agree_residue (at most 0.25 LSB): 0.018, 0.152 and 0.012 LSB at tt, ss and ff in the sign-off run below.
+       The model on its ideal parameters reads 0.665 LSB at tt (``make agree-ideal``,
+       doc/records/agree-ideal-tt.txt) and misses it, while its code_diff_lsb stays 0.
+   * - No gating check ran the model's offset, pedestal or noise. A sign flip of the offset term
+       passed every row and would silently change the datasheet's offset.
+     - serious
+     - A test runs the model in Icarus on typed parameter files and checks the transition levels
+       from the charge equation, with errors of both signs, alpha below 1 and one noise case. The
+       model calls ``ideal()`` at the start of ``load`` and reads its parameters by name, so a
+       duplicated or missing name stops it.
+     - tests/test_model.tcl in ``make test``. With a pedestal of +0.1 LSB, a b6 error of +0.3 LSB
+       and an offset of +0.3 LSB it expects T1 = 0.8 and T64 = 64.1 LSB. The planted patch
+       tests/cases/model_offset_sign.patch flips the offset's sign in a copy, which then reads
+       T1 = 1.4 LSB and fails the check.
+   * - ``make layout`` passed when the drawing failed, because Magic exits 0 after an error in its
+       script, and the old GDS survived to be judged.
+     - serious
+     - The layout rule deletes the old GDS first, and each drawing script exits non-zero on any
+       error.
+     - Not covered yet. It comes with the redrawn DAC core and the drawn string, with a test that
+       breaks a drawing in a copy; the pending key cdac_redraw holds it.
+   * - The drawn core searches for device places and packs 24 bus lanes, so its floorplan cannot be
+       read from the source, and its switch section is as large as the array.
+     - serious
+     - Every drawing places from an explicit table; the core is redrawn under 2400 um2.
+     - Not covered yet (pending key cdac_redraw).
+   * - The top plate runs 53 um down the cell edge in metal4 to a corner port, unshielded, with
+       about 4 fF to the substrate on that run.
+     - serious
+     - The reset switch and the top port sit beside the top-plate join, and vss guards the top plate
+       wherever it leaves the array.
+     - Not covered yet (pending key cdac_redraw). The present couplings are in the design note
+       "Switching nets coupled to the drawn top plate".
+   * - Once the latch and the string are drawn, their faults, which patch only the schematics, no
+       longer reach the benches, which simulate the unchanged layouts.
+     - serious
+     - A circuit fault patches the schematic and the block's drawing script together.
+     - Not at issue yet: the latch and the string are schematics in every bench, so both faults
+       still reach them, and the sign-off run below catches them. It applies once each block is
+       drawn (pending keys rstring_layout and comparator_layout).
+   * - The register's routed die is 64.9 by 64.9 um for 1160 um2 of cells, so the converter could
+       not meet its area aim.
+     - serious
+     - The flow gets a die budget under 2000 um2; the analog blocks aim under 4000 um2.
+     - Not covered yet (pending key flow_die_budget).
+   * - CI ran the configurations one after another, and agree's single-threaded tail left five
+       cores idle. Three more configurations of kind analog would push it past 30 minutes.
+     - serious
+     - The small configurations run beside datsplice.toml, each in its own build/signoff/NAME, and
+       the CI log gives its wall and CPU time.
+     - ``.ci/run`` at each landing: the five configurations of a clean clone of commit cf2b611 took 1257 s with the build on 8 cores and 125 CPU minutes side by side; the wall and CPU time of .ci/run itself are printed at the end of its log.
+   * - Once every block is drawn, the wires between blocks would belong to no extraction and vanish
+       from the converter's benches.
+     - minor
+     - The estimated wires between blocks stay in the top netlist until the converter is drawn as
+       one macro.
+     - netlist/datsplice.spice keeps them; alpha at ff on the extracted core (0.827 in the
+       sign-off run below).
+   * - The comparator row is labelled schematic, but once the comparator is drawn it is measured on
+       the extraction.
+     - minor
+     - The README labels it extracted then, and a make target keeps a schematic record.
+     - Not at issue yet: the comparator is still a schematic.
+   * - The noise estimate leaves out the latch, whose own noise the preamplifier's gain hardly
+       divides, so the true figure may be up to 1.4 times higher.
+     - minor
+     - The datasheet says so beside the figure. With the 5/3 um loads the gain is 1.2 to 1.4, so
+       the factor is up to about 1.5.
+     - The noise deck, in the sign-off run below: 0.362, 0.349 and 0.386 mV rms at tt, ss and ff, a gain of 1.2 to 1.4, and the datasheet puts the true figure at up to about 1.5 times the estimate.
+
+The sign-off run behind these figures is ``signoff run`` on a clean clone of commit cf2b611, with the five configurations side by side as .ci/run runs them (schematic cells with the extracted DAC core, model parameters from their block runs).
