@@ -7,9 +7,7 @@ proc fail {message} {
     exit 1
 }
 
-proc is_real {word} {
-    return [string is double -strict $word]
-}
+source [file join [file dirname [info script]] waves.tcl]
 
 # ARGUMENTS
 if {[llength $argv] != 3} {
@@ -17,49 +15,17 @@ if {[llength $argv] != 3} {
 }
 lassign $argv path vdda vddd
 foreach {name value} [list VDDA $vdda VDDD $vddd] {
-    if {![is_real $value] || $value <= 0} {
+    if {![waves::is_real $value] || $value <= 0} {
         fail "$name must be a positive number, not '$value'"
     }
 }
-if {![file isfile $path] || [file size $path] == 0} {
-    fail "no waveform file $path"
-}
 
 # WAVEFORMS
-set channel [open $path r]
-set lines [split [string trim [read $channel]] \n]
-close $channel
-
-set header [regsub -all {v\(([^)]*)\)} [string tolower [lindex $lines 0]] {\1}]
-set wanted {time valid d6 d5 d4 d3 d2 d1 d0 top rst_top}
-foreach name $wanted {
-    set position [lsearch -exact $header $name]
-    if {$position < 0} {
-        set position [lsearch -glob $header "*.$name"]
-    }
-    if {$position < 0} {
-        fail "$path has no column $name in its header"
-    }
-    set column($name) $position
+if {[catch {waves::read $path {time valid d6 d5 d4 d3 d2 d1 d0 top rst_top}} waves]} {
+    fail $waves
 }
-
-set rows {}
-set number 1
-foreach line [lrange $lines 1 end] {
-    incr number
-    if {[llength $line] != [llength $header]} {
-        fail "$path line $number has [llength $line] fields, the header [llength $header]"
-    }
-    foreach word $line {
-        if {![is_real $word]} {
-            fail "$path line $number holds '$word', which is no number"
-        }
-    }
-    lappend rows $line
-}
-if {[llength $rows] < 2} {
-    fail "$path holds no waveform"
-}
+array set column [dict get $waves column]
+set rows [dict get $waves rows]
 
 proc value {row name} {
     global column

@@ -1,12 +1,10 @@
+source [file join [file dirname [info script]] waves.tcl]
+
 namespace eval residue {
     variable decisions 7
     variable window_lsb 4.0
     variable bits {b6 b5 b4 b3}
     variable selects {sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7}
-}
-
-proc residue::is_real {word} {
-    return [expr {[string is double -strict $word] && $word == $word && abs($word) < 1e300}]
 }
 
 proc residue::slurp {path what} {
@@ -20,7 +18,7 @@ proc residue::slurp {path what} {
 }
 
 proc residue::positive {name value} {
-    if {![is_real $value] || $value <= 0} {
+    if {![waves::is_real $value] || $value <= 0} {
         error "$name '$value' is not a positive number"
     }
 }
@@ -40,7 +38,7 @@ proc residue::read_model {path} {
         }
         lassign $fields conversion decision trial value
         if {![regexp {^[0-9]{1,6}$} $conversion] || ![regexp {^[1-9]$} $decision]
-                || ![regexp {^[0-9]{1,3}$} $trial] || ![is_real $value]} {
+                || ![regexp {^[0-9]{1,3}$} $trial] || ![waves::is_real $value]} {
             error "$path line $number: '$line' is garbled"
         }
         scan "$conversion $decision $trial" "%d %d %d" conversion decision trial
@@ -66,37 +64,9 @@ proc residue::read_waves {path vdda vddd} {
     variable selects
     positive VDDA $vdda
     positive VDDD $vddd
-    set lines [split [string trim [slurp $path waveform]] \n]
-
-    set header [regsub -all {v\(([^)]*)\)} [string tolower [lindex $lines 0]] {\1}]
-    foreach name [concat {time clk vcm top rst_top} $bits $selects] {
-        set position [lsearch -exact $header $name]
-        if {$position < 0} {
-            set position [lsearch -glob $header "*.$name"]
-        }
-        if {$position < 0} {
-            error "$path has no column $name in its header"
-        }
-        set column($name) $position
-    }
-
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != [llength $header]} {
-            error "$path line $number has [llength $line] fields, the header [llength $header]"
-        }
-        foreach word $line {
-            if {![is_real $word]} {
-                error "$path line $number holds '$word', which is no number"
-            }
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 2} {
-        error "$path holds no waveform"
-    }
+    set waves [waves::read $path [concat {time clk vcm top rst_top} $bits $selects]]
+    array set column [dict get $waves column]
+    set rows [dict get $waves rows]
 
     set clock_half [expr {$vddd / 2.0}]
     set analog_half [expr {$vdda / 2.0}]
