@@ -228,6 +228,7 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 | run | time |
 |---|---|
 | the five `signoff run`s side by side with the build, on a clean clone of commit cf2b611 | 1257 s wall, 125 CPU minutes |
+| `.ci/run` with an empty HOME on a clean clone of commit 56d22d1, tests included | 1222 s wall, 123 CPU minutes (user) |
 | convert bench with the extracted DAC core, in that run, at tt, ss and ff | 776 s, 728 s and 741 s |
 | agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 744 s, 755 s and 734 s |
 | model bench, one sample at ss, in that run | 44 to 50 s |
