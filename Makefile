@@ -46,19 +46,28 @@ flow-plot:
 	xvfb-run -a openroad -exit -no_init flow/plot.tcl </dev/null
 
 # LAYOUT
-layout: build/layout/cdac.gds
+# Magic exits 0 after an error in its script, so every drawing script exits 1 on its own error,
+# and the old GDS and LEF go first so that a failed drawing never leaves an old one behind.
+LAYOUTS := cdac
+LAYOUT_GDS := $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUT_GDS)
 
-build/layout/cdac.gds: layout/cdac.tcl
+$(LAYOUT_GDS): build/layout/%.gds: layout/%.tcl FORCE
 	@mkdir -p build/layout
-	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cdac.tcl </dev/null
+	rm -f $@ build/layout/$*.lef
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@
+
+FORCE:
 
 # Magic plots only with a display, so it runs under Xvfb from Debian's xvfb
 .PHONY: layout-plot
-layout-plot: build/layout/cdac.gds layout/plot.tcl
+layout-plot: layout layout/plot.tcl
 	command -v xvfb-run >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y xvfb xauth; }
-	cd build/layout && xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) ../../layout/plot.tcl </dev/null
-	convert build/layout/cdac.pnm -resize 640x -colors 64 doc/cdac_layout.png
+	for cell in $(LAYOUTS); do \
+		(cd build/layout && CELL=$$cell xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) ../../layout/plot.tcl </dev/null) || exit 1; \
+		convert build/layout/$$cell.pnm -resize 640x -colors 64 doc/$${cell}_layout.png || exit 1; \
+	done
 
 # MISMATCH RECORDS
 # Forty fixed-seed samples of the weights deck at ss, kept with the command that made them

@@ -1,6 +1,7 @@
-gds read cdac.gds
-load cdac
+set cell $env(CELL)
+gds read $cell.gds
+load $cell
 select top cell
 expand
-plot pnm cdac.pnm 900
+plot pnm $cell.pnm 900
 quit -noprompt
