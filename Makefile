@@ -107,7 +107,8 @@ trial-copy:
 # IDEAL MODEL IN THE AGREE BENCH
 # The agree bench at tt on a copy whose model runs its ideal parameters, which the residue
 # check must tell apart from the model on the block runs' parameters. signoff sim exits 1 when
-# that copy misses agree_residue, as it should, so the record is judged by its figures instead.
+# that copy misses agree_residue, as it should, so the record is judged by its figures instead:
+# the target fails unless the ideal model's residue exceeds the row's max.
 AGREE_IDEAL := build/agree-ideal
 AGREE_IDEAL_RUN ?= build/agree-tt
 agree-ideal:
@@ -123,6 +124,10 @@ agree-ideal:
 	  echo; grep -E '^(agree|row)' agree-tt.log; \
 	  echo; grep -E '^(code_diff|residue)' $(AGREE_IDEAL_RUN)/spec/agree/tt/command.log; } > $(CURDIR)/doc/records/agree-ideal-tt.txt
 	@grep -q '^residue_lsb = ' doc/records/agree-ideal-tt.txt || { cat $(AGREE_IDEAL)/agree-tt.log; exit 1; }
+	@limit=$$(awk '/^name = "agree_residue"/ { row = 1 } row && /^max = / { print $$3; exit }' signoff/datsplice.toml); \
+	awk -v limit="$$limit" '/^residue_lsb = / { found = 1; value = $$3 } \
+		END { exit !(found && limit != "" && value + 0 > limit + 0) }' doc/records/agree-ideal-tt.txt || \
+		{ echo "agree-ideal: the ideal model's residue_lsb does not exceed agree_residue's max of $$limit LSB"; exit 1; }
 
 # DATASHEET
 # Plots from the run folders of the last sign-off run, drawn by Debian's gnuplot-nox

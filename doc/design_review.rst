@@ -327,7 +327,7 @@ until then each stands in the pending list, as said in its row.
        divides, so the true figure may be up to 1.4 times higher.
      - minor
      - The datasheet says so beside the figure. With the 5/3 um loads the gain is 1.2 to 1.4, so
-       the factor is up to about 1.5.
-     - The noise deck, in the sign-off run below: 0.362, 0.349 and 0.386 mV rms at tt, ss and ff, a gain of 1.2 to 1.4, and the datasheet puts the true figure at up to about 1.5 times the estimate.
+       the factor is larger, worst at ss.
+     - The noise deck, in the sign-off run below: 0.362, 0.349 and 0.386 mV rms at tt, ss and ff, a gain of 1.29, 1.20 and 1.43. With the latch at 0.52 mV rms at its input the factor is 1.50, 1.59 and 1.37, worst at ss (0.56 mV rms); README and datasheet give that worst.
 
 The sign-off run behind these figures is ``signoff run`` on a clean clone of commit cf2b611, with the five configurations side by side as .ci/run runs them (schematic cells with the extracted DAC core, model parameters from their block runs).

@@ -125,7 +125,8 @@ The noise is an estimate from .noise of the preamplifier, with the StrongARM's i
 load: the output noise from 1 kHz to 100 GHz divided by the low-frequency gain. ngspice has no
 periodic noise analysis, so the latch's own noise and the sampled kT/C noise (about 0.12 mV rms
 on 16 units) are not in it. The preamplifier's gain of 1.2 to 1.4 hardly divides the latch's own
-noise, so the true input noise may be up to about 1.5 times the estimate. The model adds the
+noise. With the latch at 0.52 mV rms at its input, the true input noise is up to 1.59 times the
+estimate, worst at ss (0.56 mV rms over a gain of 1.20), and 1.50 and 1.37 times at tt and ff. The model adds the
 estimate, referred to vin, as Gaussian noise at each decision of the sine. It is about 0.05 LSB rms.
 
 The register (sar_logic) goes through the kit's stock OpenROAD flow on sky130hd at a 40 ns clock

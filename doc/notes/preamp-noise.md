@@ -10,4 +10,4 @@ With the preamplifier redesigned for offset (pair 40/1 um, regular nfet_01v8 loa
 
 The estimate now has a bench of the project, benches/noise.sp, which the sign-off run and the model's block runs both use: 0.325, 0.316 and 0.343 mV rms at tt, ss and ff without mismatch (`signoff sim` on the schematic at commit 56544e3 with the noise deck of commit 9fbd06c). The aim of 0.3 mV is not a row, and the figure stays a little above it. The model adds it, divided by alpha, as Gaussian noise at each decision; in the sine it costs about 0.1 dB of SNDR.
 
-With the loads widened to 5/3 um, so that the top plate settles at ff with a low supply (see "Preamplifier pair in triode slowed the top plate"), the gain fell to 1.29, 1.20 and 1.43 at tt, ss and ff, and the estimate rose to 0.362, 0.349 and 0.386 mV rms (`signoff sim signoff/datsplice.toml noise --corner tt,ss,ff` on the sheet of commit 294a437, schematic), 10 to 13 % above the figures of the 3/3 um loads. The latch's own noise is still left out, and the lower gain divides it less. The design review put the true figure at up to 1.4 times the estimate for a gain of 1.6 to 1.9; at tt, with the gain of 1.65 of that time, this allows the latch about 0.52 mV rms at its input. The same latch noise over a gain of 1.29 makes the true figure up to about 1.5 times the estimate at tt (0.54 mV rms).
+With the loads widened to 5/3 um, so that the top plate settles at ff with a low supply (see "Preamplifier pair in triode slowed the top plate"), the gain fell to 1.29, 1.20 and 1.43 at tt, ss and ff, and the estimate rose to 0.362, 0.349 and 0.386 mV rms (`signoff sim signoff/datsplice.toml noise --corner tt,ss,ff` on the sheet of commit 294a437, schematic), 10 to 13 % above the figures of the 3/3 um loads. The latch's own noise is still left out, and the lower gain divides it less. The design review put the true figure at up to 1.4 times the estimate for a gain of 1.6 to 1.9; at tt, with the gain of 1.65 of that time, this allows the latch about 0.52 mV rms at its input. The same latch noise over a gain of 1.29 makes the true figure up to about 1.50 times the estimate at tt (0.54 mV rms). The worst corner is ss, where 0.52 mV over a gain of 1.20 added to 0.349 mV gives 0.56 mV rms, 1.59 times the estimate; at ff it is 1.37 times (0.53 mV rms).
