@@ -35,22 +35,25 @@ rinput input_source vin 1k
 * REGISTER OUTPUTS
 * As in the converter, the register holds the last conversion's code until the edge that starts
 * track, then loads the MSB trial (b6..b3 = 1000, tap 0) and holds it through track. Each change
-* comes 0.3 ns after its clock edge. The conversion from 50 ns ends at code 0 (0000, tap 0), so
-* all 16 units leave vss for the rising step at 90 ns, and the one from 130 ns ends at code 127
-* (1111, tap 7), so all 16 leave vref (bt 7/8 of it) for the falling step at 170 ns. The MSB
-* trial is held from 170 ns to the end, through the long fourth track phase.
+* comes 0.3 ns after its clock edge. The register keeps its last trial until track, so the
+* conversion from 50 ns ends at code 0 with the LSB trial still on the string (0000, tap 1, bt at
+* vref / 8) and all 16 units leave vss for the rising step at 90 ns. The one from 130 ns ends at
+* code 127 (1111, tap 7), so all 16 leave vref (bt 7/8 of it) for the falling step at 170 ns.
+* The MSB trial is held from 170 ns to the end, through the long fourth track phase.
 vb6 b6_in 0 pwl(0 {vddd} 50.3n {vddd} 50.5n 0 90.3n 0 90.5n {vddd})
 vb5 b5_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
 vb4 b4_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
 vb3 b3_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
-vsel0 sel0_in 0 pwl(0 {vddd} 130.3n {vddd} 130.5n 0 170.3n 0 170.5n {vddd})
+vsel0 sel0_in 0 pwl(0 {vddd} 50.3n {vddd} 50.5n 0 90.3n 0 90.5n {vddd} 130.3n {vddd} 130.5n 0
++ 170.3n 0 170.5n {vddd})
+vsel1 sel1_in 0 pwl(0 0 50.3n 0 50.5n {vddd} 90.3n {vddd} 90.5n 0)
 vsel7 sel7_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
 xdrive6 b6_in 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
 xdrive5 b5_in 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
 xdrive4 b4_in 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
 xdrive3 b3_in 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
 xselect0 sel0_in 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_2
-xselect1 0 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
+xselect1 sel1_in 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_2
 xselect2 0 0 0 vddd vddd sel2 sky130_fd_sc_hd__buf_2
 xselect3 0 0 0 vddd vddd sel3 sky130_fd_sc_hd__buf_2
 xselect4 0 0 0 vddd vddd sel4 sky130_fd_sc_hd__buf_2
@@ -59,13 +62,14 @@ xselect6 0 0 0 vddd vddd sel6 sky130_fd_sc_hd__buf_2
 xselect7 sel7_in 0 0 vddd vddd sel7 sky130_fd_sc_hd__buf_2
 
 * DAC, STRING, PHASES, PREAMP AND LATCH
-* lclk is held low, so the StrongARM stays in precharge and its inputs load the preamplifier as
-* they do between latch edges in the converter, without its kickback.
+* The StrongARM runs on the phases' lclk as in the converter. It evaluates in the second half
+* of every track clock and resets at the edge that ends track, 0.5 ns before rst_top falls,
+* so its kickback reaches the top plate while the reset switch still holds it.
 xphases clk trk rst_top smp smp_b cnv lclk vdda 0 phases
 xdac top vin vref vcm bt b6 b5 b4 b3 rst_top smp smp_b cnv vdda 0 cdac
 xstring vref 0 bt sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 cnv vdda rstring
 xpreamp top vcm outp outn vbp vdda 0 preamp
-xlatch outp outn 0 cmp vdda 0 latch
+xlatch outp outn lclk cmp vdda 0 latch
 xbias vbp vdda 0 bias
 
 * WIRE ESTIMATES
