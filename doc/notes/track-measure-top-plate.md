@@ -17,21 +17,21 @@ At ss the rising step after code 0 lifts all 16 bottom plates from vss through t
 | b6 and tap 0 held, no latch (commit 3a66af5) | 0.568 mV | 0.568 mV | 0.311 mV |
 | codes 0 and 127, no latch (commit 86afe5f) | 0.680 mV | 0.680 mV | 0.361 mV |
 | codes 0 and 127, latch load, preamp loads 5/3 um (commit 294a437) | 0.680 mV | 0.680 mV | 0.361 mV |
-| latch clocked by lclk, tap 1 after code 0 (commit 263f5fb with this deck) | 0.679 mV | 0.679 mV | 0.362 mV |
+| latch clocked by lclk, tap 1 after code 0 (commit 5de1c3e) | 0.679 mV | 0.679 mV | 0.362 mV |
 
 The figure stays under a third of the 2.3 mV bound. At tt and ff it reads 0.005 mV and 0.0002 mV, and the sampling time constants (tau_*_ns) did not move: 1.58 to 1.79 ns at tt, 3.15 to 3.72 ns at ss and 1.20 to 1.32 ns at ff. The 23 ns and 39 ns come from the waveform of the ss run of commit 86afe5f.
 
 ## The latch clock and tap 1
 
-In the converter the StrongARM evaluates in the second half of every track clock and resets at the edge that ends track, 0.5 ns before rst_top falls. The deck held lclk low until commit 263f5fb and now clocks the latch from the phases' lclk, and it ends the conversion before the rising step at tap 1 (bt at vref / 8) rather than tap 0. Both changes barely move the figure, because the reset's kickback (about 0.15 mV on the top plate) comes while the reset switch still holds it:
+In the converter the StrongARM evaluates in the second half of every track clock and resets at the edge that ends track, 0.5 ns before rst_top falls. The deck held lclk low until commit 5de1c3e, which clocks the latch from the phases' lclk, and it ends the conversion before the rising step at tap 1 (bt at vref / 8) rather than tap 0. Both changes barely move the figure, because the reset's kickback (about 0.15 mV on the top plate) comes while the reset switch still holds it:
 
 | corner | before (lclk low, tap 0) | after (lclk, tap 1) |
 |---|---|---|
 | tt | 0.005 mV | 0.0049 mV |
 | ss | 0.680 mV | 0.679 mV |
-| ff | 0.0002 to 0.001 mV | 0.0007 mV |
+| ff | 0.0002 mV | 0.0007 mV |
 
-The after column comes from `signoff sim signoff/datsplice.toml track` at each corner on commit 263f5fb with this deck, extracted DAC core and schematic string, phases, preamplifier and latch.
+The before column is from the runs of commit 294a437 above, and the after column from `signoff sim signoff/datsplice.toml track` at each corner on commit 5de1c3e, with the extracted DAC core and schematic string, phases, preamplifier and latch.
 
 ## Decay of the top plate at ss
 
