@@ -35,4 +35,4 @@ The before column is from the runs of commit 294a437 above, and the after column
 
 ## Decay of the top plate at ss
 
-After the largest input step at ss the top plate decays towards vcm through the reset switch with a time constant of about 3.4 ns. The review read it from the ss convert waveform of the converter's sign-off run: 172 mV from vcm 20 ns before the end of track and 0.61 mV at the fall of rst_top. The ss track run above, with a measure added to a copy of its deck, gives the same picture after its rising step: 181 mV at 110.3 ns (20 ns before the end of track), 13.6 mV at 120.3 ns, 3.1 mV at 125.3 ns and 0.68 mV at the sampling instant, which is 3.4 ns from the last two points. A finer or faster conversion must therefore either widen the reset switch or start its track phase with the top plate nearer vcm. Each halving of the error costs 2.4 ns of track at ss with today's switch.
+After the largest input step at ss the top plate decays towards vcm through the reset switch with a time constant of about 3.4 ns. In the ss convert waveform of the converter's sign-off run it is 172 mV from vcm 20 ns before the end of track and 0.61 mV at the fall of rst_top (read from that waveform, not rerun here). The ss track run above, with a measure added to a copy of its deck, gives the same picture after its rising step: 181 mV at 110.3 ns (20 ns before the end of track), 13.6 mV at 120.3 ns, 3.1 mV at 125.3 ns and 0.68 mV at the sampling instant, which is 3.4 ns from the last two points. A finer or faster conversion must therefore either widen the reset switch or start its track phase with the top plate nearer vcm. Each halving of the error costs 2.4 ns of track at ss with today's switch.
