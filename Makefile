@@ -48,7 +48,7 @@ flow-plot:
 # LAYOUT
 # Magic exits 0 after an error in its script, so every drawing script exits 1 on its own error,
 # and the old GDS and LEF go first so that a failed drawing never leaves an old one behind.
-LAYOUTS := cdac
+LAYOUTS := cdac rstring
 LAYOUT_GDS := $(LAYOUTS:%=build/layout/%.gds)
 layout: $(LAYOUT_GDS)
 
