@@ -15,8 +15,8 @@ xlogic clk rst_n cmp trk b6 b5 b4 b3 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um for met2 or met3 over field, with the lengths of a floor plan
-* that puts the DAC core beside the preamplifier and the register under both. The DAC core's
-* own wiring comes from its extraction.
+* that puts the DAC core beside the preamplifier and the register under both. The wiring
+* inside the DAC core and the string comes from their extractions.
 * top: 60 um from the array's centre to the preamplifier gates
 cw_top top vss 6f
 * bt: 40 um from the string mux to the termination unit
