@@ -1,15 +1,29 @@
+if {[catch {
+
 cellname rename (UNNAMED) cdac
 edit
 snap internal
 
+# DRAWING PRIMITIVES
 # um to Magic's internal 5 nm grid
 proc grid {value} {
     return [expr {int(round($value * 200.0))}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+proc hline {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
 # Vias are painted after all wires, because painting a metal over a contact can erase it
@@ -25,7 +39,7 @@ proc draw_vias {} {
         switch $layer {
             via1 {
                 rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+                rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
                 rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
             }
             via2 {
@@ -42,23 +56,26 @@ proc draw_vias {} {
     }
 }
 
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+proc tap_strip {diff contact x1 x2 y} {
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.06}] [expr {$y - 0.165}] [expr {$x2 - 0.06}] [expr {$y + 0.165}]
 }
 
 # UNIT ARRAY
 # Plan seen from above, top row first: d dummy, t termination, digits the bit of bottom plate.
-# Every ring unit is a dummy, and the 8, 4, 2 and 1 groups share the array centre. Units in
-# the top and bottom active rows and in the right active column couple differently to the
-# top-plate straps, so the groups are spread over those places to keep the bottom-to-top
-# coupling of each group within 0.1 fF of its share.
+# Every ring unit is a dummy, and the 8, 4, 2 and 1 groups share the array centre. The top-plate
+# join runs in the gap above the bottom dummy row, so units in the lowest active row couple
+# more to the top plate than the others. The groups are spread over those places, and over the
+# right active column, to keep each group's bottom-to-top coupling within 0.1 fF of its share.
 set plan {
     {d d d d d d}
-    {d 4 6 5 6 d}
-    {d 6 t 6 5 d}
-    {d 5 6 3 6 d}
     {d 6 5 6 4 d}
+    {d 5 6 3 6 d}
+    {d 6 t 6 5 d}
+    {d 4 6 5 6 d}
     {d d d d d d}
 }
 
@@ -72,14 +89,7 @@ set columns [llength [lindex $plan 0]]
 proc unit_x {column} { return [expr {2.93 + $column * $::pitch_x}] }
 proc unit_y {row} { return [expr {2.2 + $row * $::pitch_y}] }
 
-array set bottom_net {6 bottom6 5 bottom5 4 bottom4 3 bottom3 t bt}
 array set count {6 0 5 0 4 0 3 0 t 0 d 0}
-
-# Each inner column gets up to three bottom-plate tracks in metal2 under the contact side
-# of its units, out of reach of the top plate.
-set track_offsets {1.55 2.0 2.45}
-set tracks {}
-
 for {set row 0} {$row < $rows} {incr row} {
     set plan_row [lindex $plan [expr {$rows - 1 - $row}]]
     for {set column 0} {$column < $columns} {incr column} {
@@ -90,32 +100,29 @@ for {set row 0} {$row < $rows} {incr row} {
             t {set name Cterm}
             default {set name C${code}_$count($code)}
         }
-        set x [unit_x $column]
-        set y [unit_y $row]
-        box values [grid [expr {$x - 2.93}]] [grid [expr {$y - 2.2}]] [grid [expr {$x - 2.93}]] [grid [expr {$y - 2.2}]]
+        box values [grid [expr {[unit_x $column] - 2.93}]] [grid [expr {[unit_y $row] - 2.2}]] \
+            [grid [expr {[unit_x $column] - 2.93}]] [grid [expr {[unit_y $row] - 2.2}]]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 4 l 4 nx 1 ny 1
         set unit($column,$row) $code
     }
 }
-
-# bottom-plate tracks, top unit of each net down to the switches
-for {set column 1} {$column < $columns - 1} {incr column} {
-    set slot 0
-    for {set row [expr {$rows - 2}]} {$row >= 1} {incr row -1} {
-        set net $bottom_net($unit($column,$row))
-        if {![info exists track($column,$net)]} {
-            if {$slot >= [llength $track_offsets]} {
-                error "column $column needs more than three bottom-plate tracks"
-            }
-            set track($column,$net) [expr {[unit_x $column] + [lindex $track_offsets $slot]}]
-            lappend tracks [list $net $track($column,$net) [unit_y $row]]
-            incr slot
-        }
-        via via2 $track($column,$net) [unit_y $row]
-    }
+foreach {code expected} {6 8 5 4 4 2 3 1 t 1 d 20} {
+    if {$count($code) != $expected} {error "plan has $count($code) units of $code, not $expected"}
 }
 
-# dummies, plates shorted in metal4 and tied to the vss frame in metal3
+array set bottom_net {6 bottom6 5 bottom5 4 bottom4 3 bottom3 t bt}
+
+# Bottom-plate tracks in metal2, under the contact side of each inner column's units and out of
+# reach of the top plate: column, then net and offset from the unit centre.
+set column_tracks {
+    1 {bottom6 1.55 bottom5 2.0 bottom4 2.45}
+    2 {bottom5 1.55 bottom6 2.0 bt 2.45}
+    3 {bottom6 1.55 bottom3 2.0 bottom5 2.45}
+    4 {bottom4 1.55 bottom6 2.0 bottom5 2.45}
+}
+
+# FRAME AND DUMMIES
+# Dummy plates are shorted in metal4 and tied to the vss frame in metal3
 set frame_left -1.8
 set frame_right [expr {[unit_x [expr {$columns - 1}]] + 2.93 + 1.05}]
 set frame_bottom -1.8
@@ -144,373 +151,474 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # TOP PLATE
-# Metal4 straps run down the inner columns and meet in the gap above the top active row,
-# away from the bottom-plate contacts, then leave on the left.
-set join_y [expr {[unit_y [expr {$rows - 2}]] + 2.8}]
-set top_x -3.0
+# Metal4 straps run down the inner columns and meet in the gap above the bottom dummy row. The
+# join leaves between the two left dummies of that row, whose plates guard it, straight down
+# to the reset switch under the frame.
+set join_y [expr {[unit_y 1] - 2.8}]
+set exit_x 6.65
 for {set column 1} {$column < $columns - 1} {incr column} {
     set x [unit_x $column]
-    rect m4 [expr {$x - 2.3}] [expr {[unit_y 1] - 1.6}] [expr {$x + 0.8}] [expr {$join_y + 0.3}]
+    rect m4 [expr {$x - 2.3}] [expr {$join_y - 0.3}] [expr {$x + 0.8}] [expr {[unit_y [expr {$rows - 2}]] + 1.6}]
 }
-rect m4 [expr {$top_x - 0.3}] [expr {$join_y - 0.3}] [expr {[unit_x [expr {$columns - 2}]] + 0.8}] [expr {$join_y + 0.3}]
+rect m4 [expr {$exit_x - 0.3}] [expr {$join_y - 0.3}] [expr {[unit_x [expr {$columns - 2}]] + 0.8}] [expr {$join_y + 0.3}]
 
-# SWITCHES AND DRIVERS
-# name model w l nf {drain gate source}. The pfets share one n-well on vdda and the nfets sit on vss.
-# The reset switch has top on the strip next to its own gate. On the far strip it ran beside
-# the cnv gate wire of its neighbour and coupled 0.65 fF to it.
-foreach {name model w l nf nets} {
-    Mreset nfet_01v8 1.5 0.15 1 {vcm rst_top top}
-    Mrstdummy nfet_01v8 2.1 0.15 1 {top rst_b top}
-    Mrstinvp pfet_01v8 0.84 0.15 1 {rst_b rst_top vdda}
-    Mrstinvn nfet_01v8 0.42 0.15 1 {rst_b rst_top vss}
-    Mcnvp pfet_01v8 0.84 0.15 1 {cnv_b cnv vdda}
-    Mcnvn nfet_01v8 0.42 0.15 1 {cnv_b cnv vss}
-    Msample6p pfet_01v8_lvt 2.94 0.35 4 {bottom6 smp_b vin}
-    Msample5p pfet_01v8_lvt 2.94 0.35 2 {bottom5 smp_b vin}
-    Msample4p pfet_01v8_lvt 2.94 0.35 1 {bottom4 smp_b vin}
-    Msample3p pfet_01v8_lvt 1.47 0.35 1 {bottom3 smp_b vin}
-    Msampletp pfet_01v8_lvt 1.47 0.35 1 {bt smp_b vin}
-    Mref6 pfet_01v8_lvt 2.94 0.35 4 {bottom6 ref_on_b6 vref}
-    Mref5 pfet_01v8_lvt 2.94 0.35 2 {bottom5 ref_on_b5 vref}
-    Mref4 pfet_01v8_lvt 2.94 0.35 1 {bottom4 ref_on_b4 vref}
-    Mref3 pfet_01v8_lvt 1.47 0.35 1 {bottom3 ref_on_b3 vref}
-    Msample6n nfet_01v8_lvt 5.92 0.15 1 {bottom6 smp vin}
-    Msample5n nfet_01v8_lvt 2.96 0.15 1 {bottom5 smp vin}
-    Msample4n nfet_01v8_lvt 1.48 0.15 1 {bottom4 smp vin}
-    Msample3n nfet_01v8_lvt 0.74 0.15 1 {bottom3 smp vin}
-    Msampletn nfet_01v8_lvt 0.74 0.15 1 {bt smp vin}
-    Mgnd6 nfet_01v8 2.96 1 2 {bottom6 gnd_on6 vss}
-    Mgnd5 nfet_01v8 2.96 1 1 {bottom5 gnd_on5 vss}
-    Mgnd4 nfet_01v8 1.48 1 1 {bottom4 gnd_on4 vss}
-    Mgnd3 nfet_01v8 0.74 1 1 {bottom3 gnd_on3 vss}
-} {
-    set mos($name) [list $model $w $l $nf $nets]
-}
-foreach bit {6 5 4 3} {
-    foreach {name model w nets} [list \
-        Mrefdrv${bit}pa pfet_01v8 0.84 [list ref_on_b$bit b$bit vdda] \
-        Mrefdrv${bit}pb pfet_01v8 0.84 [list ref_on_b$bit cnv vdda] \
-        Mrefdrv${bit}na nfet_01v8 0.84 [list ref_on_b$bit b$bit refdrv${bit}_stack] \
-        Mrefdrv${bit}nb nfet_01v8 0.84 [list refdrv${bit}_stack cnv vss] \
-        Mgnddrv${bit}pa pfet_01v8 1.68 [list gnddrv${bit}_stack cnv_b vdda] \
-        Mgnddrv${bit}pb pfet_01v8 1.68 [list gnd_on$bit b$bit gnddrv${bit}_stack] \
-        Mgnddrv${bit}na nfet_01v8 0.42 [list gnd_on$bit b$bit vss] \
-        Mgnddrv${bit}nb nfet_01v8 0.42 [list gnd_on$bit cnv_b vss]] {
-        set mos($name) [list $model $w 0.15 1 $nets]
-    }
-}
+# SWITCH SECTION FLOORPLAN
+# Heights under the array, top down. The band holds the bottom-plate buses that cross the core.
+set band_top $frame_bottom
+set band_width 3.3
+set band_y {bottom6 -2.3 bottom5 -2.95 bottom4 -3.6 bottom3 -4.25 bt -4.9}
+set ntap_y -5.4
+set nwell_top -4.95
+set nwell_bottom -9.5
+set p_edge -8.94        ;# pfet diffusion bottoms, gates below
+set n_edge -12.325      ;# nfet diffusion tops, gates above
+set ptap_y -15.8
 
-# Rows from the left, one bit after another
-set prow_names {Mcnvp Mrstinvp}
-set nrow_names {Mreset Mrstdummy Mrstinvn Mcnvn}
-foreach bit {6 5 4 3} {
-    lappend prow_names Msample${bit}p Mref$bit Mrefdrv${bit}pa Mrefdrv${bit}pb Mgnddrv${bit}pa Mgnddrv${bit}pb
-    lappend nrow_names Msample${bit}n Mgnd$bit Mrefdrv${bit}na Mrefdrv${bit}nb Mgnddrv${bit}na Mgnddrv${bit}nb
-}
-lappend prow_names Msampletp
-lappend nrow_names Msampletn
+# metal2 tracks over the pfet row and the nfet row
+set track_y(bottom_p) -7.72
+set track_y(vref) -8.2
+set track_y(vin_p) -8.68
+set track_y(bottom_n) -12.625
+set track_y(vin_n) -13.105
 
-set bottom_nets {bottom6 bottom5 bottom4 bottom3 bt}
+# metal2 gate buses in the channel between the rows
+set bus_y(smp_b) -9.75
+set bus_y(cnv) -10.2
+set bus_y(b) -10.65
+set bus_y(cnv_b) -11.1
+set bus_y(smp) -11.55
 
-# Vertical metal2 lines below the array keep 0.55 um from any other on another net
-proc clear_of {xs taken} {
-    foreach x $xs {
-        foreach other $taken {
-            if {abs($x - $other) < 0.55} {return 0}
+# DEVICES
+# Each device is placed by the left edge of its diffusion and the edge that faces its gate
+# contacts: p is a pfet with gates below its diffusion bottom, n an nfet with gates above its
+# top, r an nfet with gates below its diffusion, placed by its top.
+proc device {name model w l nf x side edge} {
+    set pitch [expr {$l + 0.29}]
+    set width [expr {$nf * $pitch + 0.29}]
+    switch $side {
+        p {
+            set bottom $edge
+            set origin_x [expr {$x - 0.18}]
+            set origin_y [expr {$bottom - 0.5}]
+            set topc 0
+            set pad_y [expr {$bottom - 0.32}]
+        }
+        n {
+            set bottom [expr {$edge - $w}]
+            set origin_x $x
+            set origin_y [expr {$bottom - 0.13}]
+            set topc 1
+            set pad_y [expr {$edge + 0.275}]
+        }
+        r {
+            set bottom [expr {$edge - $w}]
+            set origin_x $x
+            set origin_y [expr {$bottom - 0.44}]
+            set topc 0
+            set pad_y [expr {$bottom - 0.275}]
         }
     }
-    return 1
+    box values [grid $origin_x] [grid $origin_y] [grid $origin_x] [grid $origin_y]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc $topc botc [expr {1 - $topc}]
+    select cell $name
+    lassign [box values] llx lly urx ury
+    set drawn [expr {($urx - $llx) / 200.0}]
+    set expected [expr {$width + ($side eq "p" ? 0.36 : 0.0)}]
+    if {abs($drawn - $expected) > 0.006} {
+        error "$name drawn $drawn um wide, expected $expected"
+    }
+    select clear
+
+    set strips {}
+    set gates {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$x + 0.145 + $k * $pitch}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {$x + 0.145 + ($k + 0.5) * $pitch}]
+    }
+    set ::dev($name) [dict create x $x right [expr {$x + $width}] bottom $bottom top [expr {$bottom + $w}] \
+        strips $strips gates $gates pad_y $pad_y pad_half [expr {$l > 0.5 ? 0.48 : ($l > 0.2 ? 0.155 : 0.145)}]]
 }
 
-# Each device gives its finger strips (source on even, drain on odd) and its gate, reached
-# by a metal1 jog 0.5 um left of the first strip. Devices stand 0.7 um apart in diffusion.
-# Bottom-plate tracks come down into channel A above every other bus there, so only the
-# pfet strips on a bottom plate must keep clear of them.
-proc place_row {names cursor tracks} {
-    set row {}
-    foreach name $names {
-        lassign $::mos($name) model w l nf nets
-        lassign $nets drain gate source
-        set pitch [expr {$l + 0.29}]
-        set left $cursor
-        for {set step 0} {$step < 400} {incr step} {
-            set xs [list [expr {$left + 0.145 - 0.5}]]
-            set bottom_xs {}
-            for {set k 0} {$k <= $nf} {incr k} {
-                set x [expr {$left + 0.145 + $k * $pitch}]
-                lappend xs $x
-                if {[lsearch -exact $::bottom_nets [expr {$k % 2 ? $drain : $source}]] >= 0} {
-                    lappend bottom_xs $x
-                }
+proc get {name key} { return [dict get $::dev($name) $key] }
+proc strip {name k} { return [lindex [get $name strips] $k] }
+proc gate {name k} { return [lindex [get $name gates] $k] }
+
+# strip k of a device to a metal2 track
+proc to_track {name k y} {
+    via via1 [strip $name $k] $y
+    lappend ::track_x($y) [strip $name $k]
+}
+
+# m1 bar along a device's gate contacts, from x1 to x2 at least
+proc gate_bar {name {x1 {}} {x2 {}}} {
+    set y [get $name pad_y]
+    set left [expr {[gate $name 0] - [get $name pad_half]}]
+    set right [expr {[gate $name end] + [get $name pad_half]}]
+    if {$x1 ne ""} {set left [expr {min($left, $x1)}]}
+    if {$x2 ne ""} {set right [expr {max($right, $x2)}]}
+    rect m1 $left [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+}
+
+# outer strip k of a device tabbed in metal1 across to a vertical at x, at height y
+proc tab {name k x y} {
+    set sx [strip $name $k]
+    rect m1 [expr {min($sx, $x) - 0.13}] [expr {$y - 0.15}] [expr {max($sx, $x) + 0.13}] [expr {$y + 0.15}]
+}
+
+# strip k run in metal1 to a rail at y
+proc to_rail {name k y} {
+    vline m1 [strip $name $k] [get $name [expr {$y > [get $name top] ? "top" : "bottom"}]] $y 0.23
+}
+
+# two neighbouring strips bridged in metal1 over the rows of both diffusions
+proc bridge {left right y1 y2} {
+    rect m1 [expr {[strip {*}$left] - 0.115}] $y1 [expr {[strip {*}$right] + 0.115}] $y2
+}
+
+# li staple from one strip to another over (dy > 0) or under (dy < 0) the diffusion
+proc staple {first second dy} {
+    set x1 [strip {*}$first]
+    set x2 [strip {*}$second]
+    set name [lindex $first 0]
+    if {$dy > 0} {
+        set from [expr {[get $name top] - 0.05}]
+        set y [expr {[get $name top] + $dy}]
+    } else {
+        set from [expr {[get $name bottom] + 0.05}]
+        set y [expr {[get $name bottom] + $dy}]
+    }
+    vline li $x1 $from $y 0.17
+    vline li $x2 $from $y 0.17
+    hline li $y $x1 $x2 0.2
+}
+
+# gate vertical from a device's pads to a channel bus, through to a partner's pads
+proc gate_drop {x y1 y2 bus} {
+    vline m1 $x $y1 $y2 0.26
+    via via1 $x $::bus_y($bus)
+    lappend ::bus_x($bus) $x
+}
+
+# BIT SLICES
+# Left to right in each slice: the vss switch's driver (C, D), the gnd_on vertical, the sampling
+# and vref switches, the ref_on vertical, the vref switch's driver (A, B). The pfets sit in the
+# upper row, the nfets under them. Columns: bit, origin, sampling and vref pfet fingers and finger
+# width, sampling nfets (one device per width), vss switch fingers and finger width, the x where
+# the bottom plate drops from the band.
+set slices {
+    6  2.00  4 2.94  {2.96 2.96}  2 2.96   9.00
+    5 13.71  2 2.94  {2.96}       1 2.96  17.80
+    4 23.36  1 2.94  {1.48}       1 1.48  27.30
+    3 32.18  1 1.47  {0.74}       1 0.74  36.08
+}
+
+# the cnv inverter's right edge
+set slice_end 1.33
+foreach {bit origin p_fingers p_width n_widths g_fingers g_width drop} $slices {
+    if {$origin < $slice_end + 0.499} {error "slice $bit starts at $origin, over the last one"}
+    set bottom bottom$bit
+
+    # vss switch driver, nor of the bit and cnv_b
+    device Mgnddrv${bit}pa pfet_01v8 1.68 0.15 1 $origin p $p_edge          ;# stacked, twice logic PMOS
+    device Mgnddrv${bit}pb pfet_01v8 1.68 0.15 1 [expr {$origin + 1.13}] p $p_edge
+    device Mgnddrv${bit}nb nfet_01v8 0.42 0.15 1 $origin n $n_edge          ;# logic minimum
+    device Mgnddrv${bit}na nfet_01v8 0.42 0.15 1 [expr {$origin + 1.13}] n $n_edge
+    set x_gnd [expr {$origin + 1.93}]
+
+    # sampling and vref switches, bottom plate on the odd strips
+    set x [expr {$origin + 2.45}]
+    device Msample${bit}p pfet_01v8_lvt $p_width 0.35 $p_fingers $x p $p_edge
+    device Mref$bit pfet_01v8_lvt $p_width 0.35 $p_fingers [expr {[get Msample${bit}p right] + 0.4}] p $p_edge
+    device Mgnd$bit nfet_01v8 $g_width 1 $g_fingers $x n $n_edge
+    set x [expr {[get Mgnd$bit right] + 0.4}]
+    set samplers {}
+    foreach width $n_widths {
+        set name Msample${bit}n[expr {[llength $samplers] ? "b" : ""}]
+        device $name nfet_01v8_lvt $width 0.15 1 $x n $n_edge
+        lappend samplers $name
+        set x [expr {[get $name right] + 0.4}]
+    }
+    set x_ref [expr {max([get Mref$bit right], [get [lindex $samplers end] right]) + 0.4}]
+
+    # vref switch driver, nand of the bit and cnv
+    device Mrefdrv${bit}pa pfet_01v8 0.84 0.15 1 [expr {$x_ref + 0.4}] p $p_edge   ;# logic minimum
+    device Mrefdrv${bit}pb pfet_01v8 0.84 0.15 1 [expr {$x_ref + 1.53}] p $p_edge
+    device Mrefdrv${bit}na nfet_01v8 0.84 0.15 1 [expr {$x_ref + 0.4}] n $n_edge   ;# stacked, twice minimum
+    device Mrefdrv${bit}nb nfet_01v8 0.84 0.15 1 [expr {$x_ref + 1.53}] n $n_edge
+    set slice_end [get Mrefdrv${bit}pb right]
+
+    # switch terminals on the row tracks
+    for {set k 0} {$k <= $p_fingers} {incr k} {
+        set odd [expr {$p_fingers == 1 ? $k == 1 : $k % 2}]
+        to_track Msample${bit}p $k $track_y([expr {$odd ? "bottom_p" : "vin_p"}])
+        set odd [expr {$p_fingers == 1 ? $k == 0 : $k % 2}]
+        to_track Mref$bit $k $track_y([expr {$odd ? "bottom_p" : "vref"}])
+    }
+    for {set k 0} {$k <= $g_fingers} {incr k} {
+        if {$k % 2} {
+            to_track Mgnd$bit $k $track_y(bottom_n)
+        } else {
+            to_rail Mgnd$bit $k $ptap_y
+        }
+    }
+    foreach name $samplers {
+        to_track $name 0 $track_y(vin_n)
+        to_track $name 1 $track_y(bottom_n)
+    }
+
+    # bottom plate from the band to both rows
+    hline m2 $track_y(bottom_p) [expr {min([strip Msample${bit}p 1], $drop)}] \
+        [expr {max([strip Mref$bit [expr {$p_fingers == 1 ? 0 : $p_fingers - 1}]], $drop)}] 0.26
+    hline m2 $track_y(bottom_n) [expr {min([strip Mgnd$bit 1], $drop)}] \
+        [expr {max([strip [lindex $samplers end] 1], $drop)}] 0.26
+    vline m2 $drop [dict get $band_y $bottom] $track_y(bottom_p) 0.26
+    via via2 $drop [dict get $band_y $bottom]
+    via via2 $drop $track_y(bottom_p)
+    vline m3 $drop $track_y(bottom_p) $track_y(bottom_n) 0.3
+    via via2 $drop $track_y(bottom_n)
+    lappend band_x($bottom) $drop
+
+    # gates of the switches
+    gate_bar Msample${bit}p
+    gate_drop [gate Msample${bit}p 0] [get Msample${bit}p pad_y] $bus_y(smp_b) smp_b
+    foreach name $samplers {
+        gate_drop [gate $name 0] [get $name pad_y] $bus_y(smp) smp
+    }
+    gate_bar Mref$bit {} [expr {$x_ref + 0.13}]
+    gate_bar Mgnd$bit [expr {$x_gnd - 0.13}] {}
+
+    # driver gates, each pfet over the nfet that shares its input
+    foreach {upper lower bus} [list Mgnddrv${bit}pa Mgnddrv${bit}nb cnv_b Mgnddrv${bit}pb Mgnddrv${bit}na b \
+            Mrefdrv${bit}pa Mrefdrv${bit}na b Mrefdrv${bit}pb Mrefdrv${bit}nb cnv] {
+        gate_drop [gate $upper 0] [get $upper pad_y] [get $lower pad_y] $bus
+        if {$bus eq "b"} {lappend bit_x($bit) [gate $upper 0]}
+    }
+
+    # gnd_on: nor output to the vss switch gate, down the vertical at x_gnd
+    set tab_p [expr {$p_edge + 0.44}]
+    set tab_n [expr {$n_edge - 0.21}]
+    bridge [list Mgnddrv${bit}pa 1] [list Mgnddrv${bit}pb 0] $p_edge [expr {$p_edge + 1.68}]
+    to_rail Mgnddrv${bit}pa 0 $ntap_y
+    tab Mgnddrv${bit}pb 1 $x_gnd $tab_p
+    vline m1 $x_gnd $tab_p $tab_n 0.26
+    tab Mgnddrv${bit}na 1 $x_gnd $tab_n
+    staple [list Mgnddrv${bit}nb 0] [list Mgnddrv${bit}na 1] -0.3
+    bridge [list Mgnddrv${bit}nb 1] [list Mgnddrv${bit}na 0] [expr {$n_edge - 0.42}] $n_edge
+    vline m1 [expr {$origin + 0.93}] [expr {$n_edge - 0.2}] $ptap_y 0.3
+
+    # ref_on: nand output to the vref switch gate, down the vertical at x_ref
+    staple [list Mrefdrv${bit}pa 0] [list Mrefdrv${bit}pb 1] 0.3
+    bridge [list Mrefdrv${bit}pa 1] [list Mrefdrv${bit}pb 0] $p_edge [expr {$p_edge + 0.84}]
+    vline m1 [expr {$x_ref + 1.33}] [expr {$p_edge + 0.4}] $ntap_y 0.3
+    tab Mrefdrv${bit}pa 0 $x_ref $tab_p
+    vline m1 $x_ref $tab_p [expr {$n_edge - 0.3}] 0.26
+    tab Mrefdrv${bit}na 0 $x_ref [expr {$n_edge - 0.3}]
+    bridge [list Mrefdrv${bit}na 1] [list Mrefdrv${bit}nb 0] [expr {$n_edge - 0.84}] $n_edge
+    to_rail Mrefdrv${bit}nb 1 $ptap_y
+}
+
+# termination unit's sampling gate
+set origin 40.5
+if {$origin < $slice_end + 0.499} {error "termination slice starts at $origin, over the last one"}
+device Msampletp pfet_01v8_lvt 1.47 0.35 1 $origin p $p_edge
+device Msampletn nfet_01v8_lvt 0.74 0.15 1 $origin n $n_edge
+to_track Msampletp 0 $track_y(vin_p)
+to_track Msampletn 0 $track_y(vin_n)
+set drop 41.2
+via via1 [strip Msampletp 1] $track_y(bottom_p)
+via via1 [strip Msampletn 1] $track_y(bottom_n)
+hline m2 $track_y(bottom_p) [strip Msampletp 1] $drop 0.26
+hline m2 $track_y(bottom_n) [strip Msampletn 1] $drop 0.26
+vline m2 $drop [dict get $band_y bt] $track_y(bottom_p) 0.26
+via via2 $drop [dict get $band_y bt]
+via via2 $drop $track_y(bottom_p)
+vline m3 $drop $track_y(bottom_p) $track_y(bottom_n) 0.3
+via via2 $drop $track_y(bottom_n)
+lappend band_x(bt) $drop
+gate_drop [gate Msampletp 0] [get Msampletp pad_y] $bus_y(smp_b) smp_b
+gate_drop [gate Msampletn 0] [get Msampletn pad_y] $bus_y(smp) smp
+
+# CNV AND RESET INVERTERS
+# Left of the slices. rst_b leaves on the left, cnv_b on the right into its bus.
+device Mrstinvp pfet_01v8 0.84 0.15 1 -1.0 p $p_edge    ;# logic minimum
+device Mrstinvn nfet_01v8 0.42 0.15 1 -1.0 n $n_edge    ;# logic minimum
+device Mcnvp pfet_01v8 0.84 0.15 1 0.6 p $p_edge        ;# logic minimum
+device Mcnvn nfet_01v8 0.42 0.15 1 0.6 n $n_edge        ;# logic minimum
+vline m1 [gate Mrstinvp 0] [get Mrstinvp pad_y] [get Mrstinvn pad_y] 0.26
+vline m1 [gate Mcnvp 0] [get Mcnvp pad_y] [get Mcnvn pad_y] 0.26
+via via1 [gate Mcnvp 0] $bus_y(cnv)
+lappend bus_x(cnv) [gate Mcnvp 0]
+to_rail Mrstinvp 1 $ntap_y
+to_rail Mrstinvn 1 $ptap_y
+to_rail Mcnvp 0 $ntap_y
+to_rail Mcnvn 0 $ptap_y
+set rst_b_x -1.35
+set cnv_b_x 1.6
+foreach {name k x y} [list Mrstinvp 0 $rst_b_x [expr {$p_edge + 0.44}] Mrstinvn 0 $rst_b_x [expr {$n_edge - 0.21}] \
+        Mcnvp 1 $cnv_b_x [expr {$p_edge + 0.44}] Mcnvn 1 $cnv_b_x [expr {$n_edge - 0.21}]] {
+    tab $name $k $x $y
+}
+vline m1 $rst_b_x [expr {$p_edge + 0.44}] [expr {$n_edge - 0.21}] 0.26
+vline m1 $cnv_b_x [expr {$p_edge + 0.44}] [expr {$n_edge - 0.21}] 0.26
+via via1 $cnv_b_x $bus_y(cnv_b)
+lappend bus_x(cnv_b) $cnv_b_x
+
+# RESET SWITCH
+# Under the top-plate exit. The dummy has top on both strips and takes back the reset's channel
+# charge and the rst_top wiring's coupling when rst_top falls. Its width is set on the extraction.
+set reset_top -2.1
+set dummy_width 2.1
+device Mrstdummy nfet_01v8 $dummy_width 0.15 1 5.7 r $reset_top
+device Mreset nfet_01v8 1.5 0.15 1 6.72 r $reset_top     ;# 3.4 kOhm at vcm at ss
+bridge {Mrstdummy 1} {Mreset 0} [expr {$reset_top - 1.5}] $reset_top
+rect m1 [expr {[strip Mrstdummy 0] - 0.115}] [expr {$reset_top - 0.3}] [expr {[strip Mrstdummy 1] + 0.115}] [expr {$reset_top + 0.25}]
+set stack_x [expr {([strip Mrstdummy 1] + [strip Mreset 0]) / 2.0}]
+set stack_y [expr {$reset_top - 0.75}]
+via via1 $stack_x $stack_y
+via via2 $stack_x $stack_y
+via via3 $stack_x $stack_y
+rect m3 [expr {$stack_x - 0.3}] [expr {$stack_y - 0.3}] [expr {$stack_x + 0.3}] [expr {$stack_y + 0.3}]
+rect m4 [expr {$exit_x - 0.3}] [expr {$stack_y - 0.2}] [expr {$exit_x + 0.3}] $join_y
+
+# vss guards beside the exit, hung from the two dummies' plates
+rect m4 [expr {[unit_x 0] + 2.43}] [expr {$stack_y - 0.5}] [expr {[unit_x 0] + 2.91}] [expr {[unit_y 0] - 2.0}]
+rect m4 [expr {[unit_x 1] - 2.535}] [expr {$stack_y - 0.5}] [expr {[unit_x 1] - 2.235}] [expr {[unit_y 0] - 1.7}]
+
+# vcm on the reset's far strip
+set vcm_x [strip Mreset 1]
+vline m1 $vcm_x [expr {$reset_top - 1.5}] [expr {$reset_top + 0.3}] 0.23
+
+# rst_b up the left edge to the dummy's gate, rst_top under it to the reset's gate
+# Each gate's via sits 0.25 um below its contact, clear of the strips' ends
+set rst_b_y [expr {[get Mrstdummy pad_y] - 0.25}]
+set rst_top_y -5.15
+via via1 $rst_b_x -10.5
+vline m2 $rst_b_x -10.5 $rst_b_y 0.26
+hline m2 $rst_b_y $rst_b_x [gate Mrstdummy 0] 0.26
+vline m1 [gate Mrstdummy 0] [get Mrstdummy pad_y] $rst_b_y 0.26
+via via1 [gate Mrstdummy 0] $rst_b_y
+set rst_top_x [gate Mrstinvp 0]
+via via1 $rst_top_x -9.7
+vline m2 $rst_top_x -9.7 $rst_top_y 0.26
+hline m2 $rst_top_y $rst_top_x [gate Mreset 0] 0.26
+set rst_top_via [expr {[get Mreset pad_y] - 0.25}]
+vline m2 [gate Mreset 0] $rst_top_y $rst_top_via 0.26
+vline m1 [gate Mreset 0] [get Mreset pad_y] $rst_top_via 0.26
+via via1 [gate Mreset 0] $rst_top_via
+
+# BOTTOM-PLATE BAND
+# One metal3 track a net, under the frame. Column tracks come down in metal2 to their net's
+# track; each slice's drop leaves it in metal2 for its pfet row.
+for {set column 1} {$column <= 4} {incr column} {
+    set x0 [unit_x $column]
+    foreach {net offset} [dict get $column_tracks $column] {
+        set x [expr {$x0 + $offset}]
+        set top_row 0
+        for {set row 1} {$row < $rows - 1} {incr row} {
+            if {$bottom_net($unit($column,$row)) eq $net} {
+                via via2 $x [unit_y $row]
+                set top_row $row
             }
-            if {[clear_of $bottom_xs $tracks]} break
-            set left [expr {$left + 0.05}]
         }
-        if {![clear_of $bottom_xs $tracks]} {error "no room for $name"}
-        lappend row [list $name $model $w $l $nf $nets $left $xs]
-        set cursor [expr {$left + $nf * $pitch + 0.29 + 0.7}]
-    }
-    return $row
-}
-
-set track_xs {}
-foreach item $tracks {
-    lappend track_xs [lindex $item 1]
-}
-set frame_stub_x [expr {$frame_left + 0.3}]
-set start 0.0
-set prow [place_row $prow_names $start $track_xs]
-set nrow [place_row $nrow_names $start {}]
-
-proc row_xs {row} {
-    set all {}
-    foreach device $row {
-        lappend all {*}[lindex $device 7]
-    }
-    return $all
-}
-set pxs [row_xs $prow]
-set nxs [row_xs $nrow]
-
-# channel A takes the pfet terminals and the bottom-plate tracks, channel B the nfet terminals
-proc terminals {row} {
-    set out {}
-    foreach device $row {
-        lassign $device name model w l nf nets left xs
-        lassign $nets drain gate source
-        lappend out [list $gate [lindex $xs 0]]
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend out [list [expr {$k % 2 ? $drain : $source}] [lindex $xs [expr {$k + 1}]]]
-        }
-    }
-    return $out
-}
-
-set a_terms [terminals $prow]
-set b_terms [terminals $nrow]
-foreach item $tracks {
-    lappend a_terms [lrange $item 0 1]
-}
-lappend b_terms [list vss $frame_stub_x]
-lappend b_terms [list top $top_x]
-
-proc free_x {preferred taken spacing} {
-    for {set step 0} {$step < 4000} {incr step} {
-        set offset [expr {($step + 1) / 2 * 0.05 * ($step % 2 ? 1 : -1)}]
-        set x [expr {round(($preferred + $offset) * 200.0) / 200.0}]
-        if {$x < $::start} continue
-        set clear 1
-        foreach other $taken {
-            if {abs($x - $other) < $spacing} {set clear 0; break}
-        }
-        if {$clear} {return $x}
-    }
-    error "no free column near $preferred"
-}
-
-# Nets met in both channels cross the rows in metal4, above every metal2 line
-set links {}
-set link_xs {}
-foreach net [lsort -unique [lmap item $a_terms {lindex $item 0}]] {
-    if {[lsearch -exact [lmap item $b_terms {lindex $item 0}] $net] < 0} continue
-    set sum 0.0
-    set n 0
-    foreach item [concat $a_terms $b_terms] {
-        if {[lindex $item 0] eq $net} {
-            set sum [expr {$sum + [lindex $item 1]}]
-            incr n
-        }
-    }
-    set x [free_x [expr {$sum / $n}] $link_xs 0.7]
-    lappend link_xs $x
-    lappend links [list $net $x]
-    lappend a_terms [list $net $x]
-    lappend b_terms [list $net $x]
-}
-
-# well and substrate taps, each reached from its own channel
-set ntap_x [free_x $start [concat $pxs $track_xs] 0.55]
-set ptap_x [free_x $start $nxs 0.55]
-lappend a_terms [list vdda $ntap_x]
-lappend b_terms [list vss $ptap_x]
-
-# Buses in metal3, packed from the left, with the given nets on the top lanes in that order
-set lane_pitch 0.66
-proc assign_buses {terms first} {
-    foreach item $terms {
-        lassign $item net x
-        if {![info exists low($net)] || $x < $low($net)} {set low($net) $x}
-        if {![info exists high($net)] || $x > $high($net)} {set high($net) $x}
-    }
-    set spans {}
-    foreach net [array names low] {
-        set x1 [expr {$low($net) - 0.25}]
-        set x2 [expr {max($high($net) + 0.25, $x1 + 1.2)}]
-        lappend spans [list $net $x1 $x2]
-    }
-    set spans [lsort -real -index 1 $spans]
-    set ends {}
-    set result {}
-    foreach net $first {
-        set index [lsearch -exact -index 0 $spans $net]
-        lassign [lindex $spans $index] net x1 x2
-        lappend result [list $net [llength $ends] $x1 $x2]
-        lappend ends 1e9
-        set spans [lreplace $spans $index $index]
-    }
-    foreach span $spans {
-        lassign $span net x1 x2
-        set lane -1
-        for {set k [llength $first]} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 0.5 <= $x1} {set lane $k; break}
-        }
-        if {$lane < 0} {
-            set lane [llength $ends]
-            lappend ends $x2
-        } else {
-            lset ends $lane $x2
-        }
-        lappend result [list $net $lane $x1 $x2]
-    }
-    return [list [llength $ends] $result]
-}
-
-lassign [assign_buses $a_terms $bottom_nets] a_lanes a_buses
-lassign [assign_buses $b_terms {}] b_lanes b_buses
-
-# FLOORPLAN, top down from the frame
-set a_top [expr {$frame_bottom - 1.0}]
-proc lane_y {top lane} { return [expr {$top - 0.4 - $lane * $::lane_pitch}] }
-set a_bottom [expr {$a_top - 0.1 - $a_lanes * $lane_pitch}]
-set p_tallest 0.0
-foreach device $prow {set p_tallest [expr {max($p_tallest, [lindex $device 2])}]}
-set p_diff [expr {$a_bottom - 0.6 - 0.435 - $p_tallest}]
-set ntap_y [expr {$p_diff - 0.795}]
-set ptap_y [expr {$p_diff - 1.805}]
-set n_diff [expr {$p_diff - 2.61}]
-set n_tallest 0.0
-foreach device $nrow {set n_tallest [expr {max($n_tallest, [lindex $device 2])}]}
-set b_top [expr {$n_diff - $n_tallest - 0.39 - 0.6}]
-
-foreach {channel top} [list a $a_top b $b_top] {
-    foreach bus [set ${channel}_buses] {
-        lassign $bus net lane x1 x2
-        set y [lane_y $top $lane]
-        set bus_y($channel,$net) $y
-        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
-        set bus_box($channel,$net) [list $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]]
+        if {!$top_row} {error "column $column has no unit on $net"}
+        vline m2 $x [unit_y $top_row] [dict get $band_y $net] 0.2
+        via via2 $x [dict get $band_y $net]
+        lappend band_x($net) $x
     }
 }
-
-# devices, strips and gates
-proc draw_row {row side base} {
-    foreach device $row {
-        lassign $device name model w l nf nets left xs
-        lassign $nets drain gate source
-        set pitch [expr {$l + 0.29}]
-        if {$side eq "p"} {
-            set bottom $base
-            box values [grid [expr {$left - 0.18}]] [grid [expr {$bottom - 0.31}]] [grid [expr {$left - 0.18}]] [grid [expr {$bottom - 0.31}]]
-            magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc 1 botc 0
-            set gate_y [expr {$bottom + $w + 0.32}]
-            set channel a
-        } else {
-            set bottom [expr {$base - $w}]
-            box values [grid $left] [grid [expr {$bottom - 0.44}]] [grid $left] [grid [expr {$bottom - 0.44}]]
-            magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0 topc 0 botc 1
-            set gate_y [expr {$bottom - 0.275}]
-            set channel b
-        }
-        select cell $name
-        lassign [box values] llx lly urx ury
-        set expected [expr {$nf * $pitch + 0.29 + ($side eq "p" ? 0.36 : 0.0)}]
-        if {abs(($urx - $llx) / 200.0 - $expected) > 0.006} {
-            error "$name drawn [expr {($urx - $llx) / 200.0}] um wide, expected $expected"
-        }
-        select clear
-
-        set last_gate [expr {$left + 0.145 + ($nf - 0.5) * $pitch}]
-        set gate_x [lindex $xs 0]
-        rect m1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.115}] [expr {$last_gate + 0.1}] [expr {$gate_y + 0.115}]
-        via via1 $gate_x $gate_y
-        vline m2 $gate_x $gate_y $::bus_y($channel,$gate) 0.2
-        via via2 $gate_x $::bus_y($channel,$gate)
-
-        set middle [expr {$bottom + $w / 2.0}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            set x [lindex $xs [expr {$k + 1}]]
-            set net [expr {$k % 2 ? $drain : $source}]
-            via via1 $x $middle
-            vline m2 $x $middle $::bus_y($channel,$net) 0.2
-            via via2 $x $::bus_y($channel,$net)
-        }
-    }
+foreach {net y} $band_y {
+    set xs [lsort -real $band_x($net)]
+    hline m3 $y [lindex $xs 0] [lindex $xs end] 0.3
+    set band_box($net) [list [expr {[lindex $xs end] - 0.6}] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]]
 }
 
-draw_row $prow p $p_diff
-draw_row $nrow n $n_diff
-
-# n-well over the pfet row, with its vdda tap strip below the devices
-set p_left [expr {[lindex $prow 0 6] - 1.2}]
-set p_last [lindex $prow end]
-set p_right [expr {[lindex $p_last 6] + [lindex $p_last 4] * ([lindex $p_last 3] + 0.29) + 0.29 + 0.5}]
-set p_left [expr {min($p_left, $ntap_x - 0.6)}]
-rect nwell $p_left [expr {$ntap_y - 0.4}] $p_right [expr {$p_diff + $p_tallest + 0.6}]
-set n_last [lindex $nrow end]
-set n_left [expr {min([lindex $nrow 0 6] - 1.2, $ptap_x - 0.6)}]
-set n_right [expr {[lindex $n_last 6] + [lindex $n_last 4] * ([lindex $n_last 3] + 0.29) + 0.29 + 0.5}]
-
-proc tap_strip {diff contact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect m1 [expr {$x1 + 0.06}] [expr {$y - 0.165}] [expr {$x2 - 0.06}] [expr {$y + 0.165}]
+# ROW TRACKS AND BUSES
+foreach {net y} [list vin_p $track_y(vin_p) vref $track_y(vref) vin_n $track_y(vin_n)] {
+    set xs [lsort -real $track_x($y)]
+    hline m2 $y [lindex $xs 0] [lindex $xs end] 0.26
+    set track_box($net) [list [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.13}] [expr {[lindex $xs 0] + 0.5}] [expr {$y + 0.13}]]
 }
-tap_strip nsd nsc [expr {$p_left + 0.3}] [expr {$p_right - 0.3}] $ntap_y
-tap_strip psd psc $n_left $n_right $ptap_y
-via via1 $ntap_x $ntap_y
-vline m2 $ntap_x $ntap_y $bus_y(a,vdda) 0.2
-via via2 $ntap_x $bus_y(a,vdda)
-via via1 $ptap_x $ptap_y
-vline m2 $ptap_x $ptap_y $bus_y(b,vss) 0.2
-via via2 $ptap_x $bus_y(b,vss)
+# vin rows joined in metal3 beside the first sampling nfet
+set vin_link [expr {[strip Msample6n 0] + 0.3}]
+via via2 $vin_link $track_y(vin_p)
+via via2 $vin_link $track_y(vin_n)
+vline m3 $vin_link $track_y(vin_p) $track_y(vin_n) 0.3
 
-# bottom-plate tracks end in channel A, links cross both rows in metal4
-foreach item $tracks {
-    lassign $item net x y
-    vline m2 $x $y $bus_y(a,$net) 0.2
-    via via2 $x $bus_y(a,$net)
+foreach net {smp_b cnv cnv_b smp} {
+    set xs [lsort -real $bus_x($net)]
+    hline m2 $bus_y($net) [lindex $xs 0] [lindex $xs end] 0.26
+    set bus_box($net) [list [expr {[lindex $xs 0] - 0.13}] [expr {$bus_y($net) - 0.13}] [expr {[lindex $xs 0] + 0.5}] [expr {$bus_y($net) + 0.13}]]
 }
-foreach item $links {
-    lassign $item net x
-    vline m4 $x $bus_y(a,$net) $bus_y(b,$net) 0.3
-    via via3 $x $bus_y(a,$net)
-    via via3 $x $bus_y(b,$net)
+foreach bit {6 5 4 3} {
+    set xs [lsort -real $bit_x($bit)]
+    hline m2 $bus_y(b) [lindex $xs 0] [lindex $xs end] 0.26
+    set bus_box(b$bit) [list [expr {[lindex $xs 0] - 0.13}] [expr {$bus_y(b) - 0.13}] [expr {[lindex $xs end] + 0.13}] [expr {$bus_y(b) + 0.13}]]
 }
 
-# frame to vss, top plate down the left side to the reset switch
-vline m2 $frame_stub_x [expr {$frame_bottom + 0.3}] $bus_y(b,vss) 0.2
-via via2 $frame_stub_x [expr {$frame_bottom + 0.3}]
-via via2 $frame_stub_x $bus_y(b,vss)
-vline m4 $top_x $join_y $bus_y(b,top) 0.6
-via via3 $top_x $bus_y(b,top)
+# WELL, TAPS AND SUPPLIES
+set row_left -1.4
+set row_right [expr {[get Msampletp right] + 0.1}]
+rect nwell [expr {$row_left - 0.2}] $nwell_bottom [expr {$row_right + 0.3}] $nwell_top
+tap_strip nsd nsc $row_left $row_right $ntap_y
+tap_strip psd psc [expr {$row_left - 0.3}] $row_right $ptap_y
+
+# substrate tap beside the reset switch, tied up to the frame
+set reset_tap_x 4.5
+set reset_tap_y -2.4
+tap_strip psd psc [expr {$reset_tap_x - 0.7}] [expr {$reset_tap_x + 0.7}] $reset_tap_y
+via via1 $reset_tap_x $reset_tap_y
+via via2 $reset_tap_x $reset_tap_y
+vline m3 $reset_tap_x $reset_tap_y [expr {$frame_bottom + 0.3}] 0.4
+
+# frame to the substrate tap rail down the left edge in metal3
+set frame_link -1.5
+vline m3 $frame_link $frame_bottom $ptap_y 0.4
+via via2 $frame_link $ptap_y
+via via1 $frame_link $ptap_y
 
 draw_vias
 
 # PORTS
-set index 0
-foreach net {top vin vref vcm bt b6 b5 b4 b3 rst_top smp smp_b cnv vdda vss} {
-    incr index
-    set channel [expr {[info exists bus_box(a,$net)] ? "a" : "b"}]
-    lassign $bus_box($channel,$net) x1 y1 x2 y2
-    box values [grid $x1] [grid $y1] [grid [expr {$x1 + 1.0}]] [grid $y2]
-    label $net c m3
+proc port_label {net layer x1 y1 x2 y2 index} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $net c $layer
     port make $index
 }
 
+set ports [list \
+    top m4 [list [expr {$exit_x - 0.3}] -1.0 [expr {$exit_x + 0.3}] -0.4] \
+    vin m2 $track_box(vin_p) \
+    vref m2 $track_box(vref) \
+    vcm m1 [list [expr {$vcm_x - 0.115}] [expr {$reset_top + 0.0}] [expr {$vcm_x + 0.115}] [expr {$reset_top + 0.3}]] \
+    bt m3 $band_box(bt) \
+    b6 m2 $bus_box(b6) \
+    b5 m2 $bus_box(b5) \
+    b4 m2 $bus_box(b4) \
+    b3 m2 $bus_box(b3) \
+    rst_top m2 [list [expr {$rst_top_x - 0.13}] [expr {$rst_top_y - 0.13}] [expr {$rst_top_x + 0.5}] [expr {$rst_top_y + 0.13}]] \
+    smp m2 $bus_box(smp) \
+    smp_b m2 $bus_box(smp_b) \
+    cnv m2 $bus_box(cnv) \
+    vdda m1 [list $row_left [expr {$ntap_y - 0.165}] [expr {$row_left + 1.0}] [expr {$ntap_y + 0.165}]] \
+    vss m1 [list $row_left [expr {$ptap_y - 0.165}] [expr {$row_left + 1.0}] [expr {$ptap_y + 0.165}]]]
+set index 0
+foreach {net layer area} $ports {
+    port_label $net $layer {*}$area [incr index]
+}
+
+# OUTPUT
 select top cell
 lassign [box values] llx lly urx ury
-puts [format "cdac core %.2f x %.2f um" [expr {($urx - $llx) / 200.0}] [expr {($ury - $lly) / 200.0}]]
+set width [expr {($urx - $llx) / 200.0}]
+set height [expr {($ury - $lly) / 200.0}]
+puts [format "cdac core %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 gds write cdac.gds
+lef write cdac.lef
+
+} message]} {
+    puts stderr "cdac layout: $message"
+    exit 1
+}
 quit -noprompt
