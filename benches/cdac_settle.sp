@@ -81,8 +81,8 @@ xinputp outp top tail vdda sky130_fd_pr__pfet_01v8_lvt w={preamp_w} l={preamp_l}
 + ad={preamp_w*0.145} as={preamp_w*0.2175} pd={4*(preamp_w/4+0.29)} ps={6*(preamp_w/4+0.29)}
 xinputn outn vcm tail vdda sky130_fd_pr__pfet_01v8_lvt w={preamp_w} l={preamp_l} nf=4
 + ad={preamp_w*0.145} as={preamp_w*0.2175} pd={4*(preamp_w/4+0.29)} ps={6*(preamp_w/4+0.29)}
-xloadp outp outp 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xloadn outn outn 0 0 sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xloadp outp outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xloadn outn outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .options reltol=1e-4
 

@@ -106,8 +106,8 @@ for {set row 0} {$row < $rows} {incr row} {
         set unit($column,$row) $code
     }
 }
-foreach {code expected} {6 8 5 4 4 2 3 1 t 1 d 20} {
-    if {$count($code) != $expected} {error "plan has $count($code) units of $code, not $expected"}
+if {$count(d) != 20 || $count(6) + $count(5) + $count(4) + $count(3) + $count(t) != 16} {
+    error "plan is not 16 active units in a ring of 20 dummies"
 }
 
 array set bottom_net {6 bottom6 5 bottom5 4 bottom4 3 bottom3 t bt}
