@@ -221,7 +221,7 @@ wire [expr {$x + 20}] 220 [expr {$x + 200}] 220
 netname [expr {$x + 100}] 220 rst_b
 
 incr x 400
-set dummy [mos nfet_01v8 Mrstdummy 2.1 0.15 $x 220 "2.1 um cancels the pedestal of the extracted core"]
+set dummy [mos nfet_01v8 Mrstdummy 0.7 0.15 $x 220 "0.7 um cancels the pedestal of the extracted core"]
 wire [expr {$x - 200}] 220 {*}[dict get $dummy g]
 tie [dict get $dummy d] top 0 -30
 tie [dict get $dummy s] top 0 30

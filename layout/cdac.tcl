@@ -469,13 +469,13 @@ lappend bus_x(cnv_b) $cnv_b_x
 # Under the top-plate exit. The dummy has top on both strips and takes back the reset's channel
 # charge and the rst_top wiring's coupling when rst_top falls. Its width is set on the extraction.
 set reset_top -2.1
-set dummy_width 2.1
+set dummy_width 0.7
 device Mrstdummy nfet_01v8 $dummy_width 0.15 1 5.7 r $reset_top
 device Mreset nfet_01v8 1.5 0.15 1 6.72 r $reset_top     ;# 3.4 kOhm at vcm at ss
-bridge {Mrstdummy 1} {Mreset 0} [expr {$reset_top - 1.5}] $reset_top
+bridge {Mrstdummy 1} {Mreset 0} [expr {$reset_top - min(1.5, $dummy_width)}] $reset_top
 rect m1 [expr {[strip Mrstdummy 0] - 0.115}] [expr {$reset_top - 0.3}] [expr {[strip Mrstdummy 1] + 0.115}] [expr {$reset_top + 0.25}]
 set stack_x [expr {([strip Mrstdummy 1] + [strip Mreset 0]) / 2.0}]
-set stack_y [expr {$reset_top - 0.75}]
+set stack_y [expr {$reset_top - 0.4}]
 via via1 $stack_x $stack_y
 via via2 $stack_x $stack_y
 via via3 $stack_x $stack_y
