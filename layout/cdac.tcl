@@ -69,7 +69,7 @@ proc tap_strip {diff contact x1 x2 y} {
 # Every ring unit is a dummy, and the 8, 4, 2 and 1 groups share the array centre. The top-plate
 # join runs in the gap above the bottom dummy row, so units in the lowest active row couple
 # more to the top plate than the others. The groups are spread over those places, and over the
-# right active column, to keep each group's bottom-to-top coupling within 0.1 fF of its share.
+# right active column, to keep each group's bottom-to-top coupling within about 0.1 fF of its share.
 set plan {
     {d d d d d d}
     {d 6 5 6 4 d}
@@ -167,6 +167,11 @@ rect m4 [expr {$exit_x - 0.3}] [expr {$join_y - 0.3}] [expr {[unit_x [expr {$col
 set band_top $frame_bottom
 set band_width 3.3
 set band_y {bottom6 -2.3 bottom5 -2.95 bottom4 -3.6 bottom3 -4.25 bt -4.9}
+foreach {net y} $band_y {
+    if {$y + 0.165 > $band_top - 0.3 || $y - 0.165 < $band_top - $band_width} {
+        error "band track $net at $y um is outside the band"
+    }
+}
 set ntap_y -5.4
 set nwell_top -4.95
 set nwell_bottom -9.5
