@@ -10,4 +10,6 @@ The drawn core adds wiring between rst_top and top (1.8 fF against 0.8 fF from r
 
 With the comparator redesigned for offset (a 40/1 um preamplifier pair), the sign-off run of commit d9c55d5 reads offset_dac_lsb -0.005, -0.047 and 0.070 LSB at tt, ss and ff, and alpha 0.850, 0.865 and 0.827.
 
+The redrawn core brings rst_top and rst_b to a reset switch under the array, where they couple 0.05 and 0.11 fF to the top plate against 1.79 and 0.73 fF in the first drawing. The 2.1 um dummy then overcompensated: on the extraction of commit d345896 offset_dac_lsb read 0.341, 0.224 and 0.506 LSB at tt, ss and ff. At tt the offset rose by about 0.23 LSB for each um of dummy width (0.014, 0.072 and 0.143 LSB at 0.75, 1.0 and 1.3 um, on scratch copies of that commit with the dummy resized in the sheet and the layout). With 0.7 um, the extraction of commit 0231334 reads offset_dac_lsb 0.0010, 0.0035 and -0.0016 LSB and alpha 0.866, 0.880 and 0.845 at tt, ss and ff (`signoff sim signoff/datsplice.toml weights --corner CORNER` with the cdac's layout key). The drawn wiring now adds little coupling of its own, so the dummy is again close to the half width that cancelled the pedestal on the schematic.
+
 The string's 8 uA through the reference's 50 Ohm source lowers vref by 0.4 mV. That is a gain error, not an offset, and shows as -0.020 LSB on b6 in the same runs.
