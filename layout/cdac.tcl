@@ -332,16 +332,16 @@ foreach {bit origin p_fingers p_width n_widths g_fingers g_width drop} $slices {
     device Mgnddrv${bit}na nfet_01v8 0.42 0.15 1 [expr {$origin + 1.13}] n $n_edge
     set x_gnd [expr {$origin + 1.93}]
 
-    # sampling and vref switches, bottom plate on the odd strips
+    # sampling and vref switches, bottom plate on the odd strips (single fingers face each other)
     set x [expr {$origin + 2.45}]
-    device Msample${bit}p pfet_01v8_lvt $p_width 0.35 $p_fingers $x p $p_edge
-    device Mref$bit pfet_01v8_lvt $p_width 0.35 $p_fingers [expr {[get Msample${bit}p right] + 0.4}] p $p_edge
-    device Mgnd$bit nfet_01v8 $g_width 1 $g_fingers $x n $n_edge
+    device Msample${bit}p pfet_01v8_lvt $p_width 0.35 $p_fingers $x p $p_edge   ;# 1.47 um a unit, sampling gate
+    device Mref$bit pfet_01v8_lvt $p_width 0.35 $p_fingers [expr {[get Msample${bit}p right] + 0.4}] p $p_edge   ;# 1.47 um a unit
+    device Mgnd$bit nfet_01v8 $g_width 1 $g_fingers $x n $n_edge   ;# 0.74 um a unit, long to match the vref switch
     set x [expr {[get Mgnd$bit right] + 0.4}]
     set samplers {}
     foreach width $n_widths {
         set name Msample${bit}n[expr {[llength $samplers] ? "b" : ""}]
-        device $name nfet_01v8_lvt $width 0.15 1 $x n $n_edge
+        device $name nfet_01v8_lvt $width 0.15 1 $x n $n_edge   ;# 0.74 um a unit, sampling gate
         lappend samplers $name
         set x [expr {[get $name right] + 0.4}]
     }
@@ -427,7 +427,7 @@ foreach {bit origin p_fingers p_width n_widths g_fingers g_width drop} $slices {
 # termination unit's sampling gate
 set origin 40.5
 if {$origin < $slice_end + 0.499} {error "termination slice starts at $origin, over the last one"}
-device Msampletp pfet_01v8_lvt 1.47 0.35 1 $origin p $p_edge
+device Msampletp pfet_01v8_lvt 1.47 0.35 1 $origin p $p_edge   ;# one unit's sampling gate
 device Msampletn nfet_01v8_lvt 0.74 0.15 1 $origin n $n_edge
 to_track Msampletp 0 $track_y(vin_p)
 to_track Msampletn 0 $track_y(vin_n)
@@ -475,7 +475,7 @@ lappend bus_x(cnv_b) $cnv_b_x
 # charge and the rst_top wiring's coupling when rst_top falls. Its width is set on the extraction.
 set reset_top -2.1
 set dummy_width 0.7
-device Mrstdummy nfet_01v8 $dummy_width 0.15 1 5.7 r $reset_top
+device Mrstdummy nfet_01v8 $dummy_width 0.15 1 5.7 r $reset_top   ;# cancels the pedestal of the extracted core
 device Mreset nfet_01v8 1.5 0.15 1 6.72 r $reset_top     ;# 3.4 kOhm at vcm at ss
 bridge {Mrstdummy 1} {Mreset 0} [expr {$reset_top - min(1.5, $dummy_width)}] $reset_top
 rect m1 [expr {[strip Mrstdummy 0] - 0.115}] [expr {$reset_top - 0.3}] [expr {[strip Mrstdummy 1] + 0.115}] [expr {$reset_top + 0.25}]
