@@ -1,3 +1,5 @@
+if {[catch {
+
 cellname rename (UNNAMED) rstring
 edit
 snap internal
@@ -53,8 +55,6 @@ proc hline {layer y x1 x2 width} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
-
-if {[catch {
 
 # STRING
 # Ten res_high_po units of one size in one row, all upright: a dummy at each end with both
