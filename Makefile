@@ -120,7 +120,7 @@ agree-ideal:
 	@mkdir -p doc/records
 	cd $(AGREE_IDEAL) && { echo "Written by make agree-ideal on $$(date -u +%Y-%m-%d), from a copy of commit $$(cat source.txt)."; \
 	  echo "Command: signoff sim signoff/datsplice.toml agree --corner tt, on a copy patched with"; \
-	  echo "tests/cases/agree_ideal_model.patch (the model on its ideal parameters, extracted DAC core)."; \
+	  echo "tests/cases/agree_ideal_model.patch (the model on its ideal parameters, DAC core and string extracted)."; \
 	  echo; grep -E '^(agree|row)' agree-tt.log; \
 	  echo; grep -E '^(code_diff|residue)' $(AGREE_IDEAL_RUN)/spec/agree/tt/command.log; } > $(CURDIR)/doc/records/agree-ideal-tt.txt
 	@grep -q '^residue_lsb = ' doc/records/agree-ideal-tt.txt || { cat $(AGREE_IDEAL)/agree-tt.log; exit 1; }

@@ -164,8 +164,8 @@ stand in `signoff/pending`, with the drawing steps still to come.
 
 | block | file | contents |
 |---|---|---|
-| cdac | `cells/cdac.sch` | 16 active 4 by 4 um MIM units (8, 4, 2, 1 and the termination) and 20 dummies, lvt sampling gates, matched vref and vss switches, top-plate reset NMOS |
-| rstring | `cells/rstring.sch` | eight res_high_po segments (150 kOhm at typical) and an 8:1 lvt mux onto bt, enabled by cnv |
+| cdac | `cells/cdac.sch`, `layout/cdac.tcl` | 16 active 4 by 4 um MIM units (8, 4, 2, 1 and the termination) and 20 dummies, lvt sampling gates, matched vref and vss switches, top-plate reset NMOS |
+| rstring | `cells/rstring.sch`, `layout/rstring.tcl` | eight res_high_po segments (150 kOhm at typical) between two dummy segments, and an 8:1 lvt mux onto bt, enabled by cnv |
 | bias | `cells/bias.sch` | constant-gm reference with a res_high_po resistor and a start-up branch that turns itself off |
 | preamp | `cells/preamp.sch` | pfet_01v8_lvt pair of 40/1 um, nfet_01v8 diode loads of 5/3 um (gain about 1.3), 10 uA tail mirrored from vbp |
 | latch | `cells/latch.sch` | StrongARM with an nfet_01v8 input pair of 8/0.5 um and regeneration devices of 4/0.3 um (NMOS) and 2/0.3 um (PMOS), all four inner nodes precharged, and a NAND SR latch |
@@ -210,8 +210,8 @@ build/signoff/NAME, prints the pending list, runs the tests and prints its wall 
 Other targets:
 
 ```
-make layout             # the DAC core's GDS from layout/cdac.tcl, in build/layout
-make layout-plot        # doc/cdac_layout.png, Magic under Xvfb
+make layout             # the GDS and LEF of the DAC core and the string (layout/cdac.tcl, layout/rstring.tcl), in build/layout
+make layout-plot        # doc/cdac_layout.png and doc/rstring_layout.png, Magic under Xvfb
 make crossings          # each block's shortest bench at five crossings, into doc/crossings.md
 make weights-mismatch   # 40 mismatch samples of the weights deck at ss, into doc/records
 make schematics         # rewrites the cdac, rstring and phases sheets from their scripts
