@@ -26,50 +26,51 @@ sampled, so the nonlinear capacitance on the top plate does not bend the transfe
 
 ## Results
 
-The figures come from `signoff run` on a clean clone of commit cf2b611, with the five
-configurations side by side as `.ci/run` runs them (datsplice and cdac SIGNOFF PASS, the others
-SIGNOFF OPEN with only pending rows failing; 1257 s and 125 CPU minutes with the build on 8 cores),
-except where a row names another run. The datasheet (`doc/datasheet.md`) gives the same results as
+The figures come from `.ci/run` on a clean clone of commit 9309d71, which runs the five
+configurations side by side (datsplice, cdac and rstring SIGNOFF PASS, comparator and phases
+SIGNOFF OPEN with only pending rows failing; 1083 s and 108 CPU minutes with the build and the
+tests on 8 cores), except where a row names another run. The datasheet (`doc/datasheet.md`) gives the same results as
 a customer reads them, with its plots. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C,
 resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). The source
 column says what was simulated: "schematic" is the transistor-level netlist of the xschem sheets and
-the register's gate netlist; "extracted core" means that the DAC core (cdac) is the extraction of its
-Magic layout, with the other cells from their schematics; "model" is the real-number SystemVerilog
-model (`model/`), whose parameters come from block runs of the same corner and sample on the
-extracted core.
+the register's gate netlist; "extracted DAC" means that both drawn blocks of the split DAC, the DAC
+core (cdac) and the string subDAC (rstring), are the extractions of their Magic layouts, with the
+other cells from their schematics; "extracted core" and "extracted string" are a block's extraction
+alone in its own bench; "model" is the real-number SystemVerilog model (`model/`), whose parameters
+come from block runs of the same corner and sample on the extracted DAC.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.82 | 4.19 | 1.95 | schematic | met |
-| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.139 | extracted core | met |
-| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.619 (85 C) | 0.305 (1.62 V) | extracted core | met |
-| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.005 | 0.680 | 0.001 | extracted core | met |
-| largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core | met |
-| power from vdda, vddd and vref (uW) | at most 150, tt | 68.6 | 53.3 | 96.5 | extracted core | met |
-| of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core | |
-| of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core | |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.209 | 0.564 | 0.157 | extracted DAC | met |
+| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.692 (85 C) | 0.327 (1.62 V) | extracted DAC | met |
+| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.002 | 0.640 | 0.001 | extracted DAC | met |
+| largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted DAC | met |
+| power from vdda, vddd and vref (uW) | at most 150, tt | 66.3 | 51.4 | 93.6 | extracted DAC | met |
+| of which vddd, the register (uW) | | 17.6 | 13.5 | 24.7 | extracted DAC | |
+| of which vref (uW) | | 12.1 | 11.4 | 13.0 | extracted DAC | |
 | bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.095 | 0 | schematic | met |
 | final preamplifier tail current (uA) | 5 to 20 | 9.99 | 7.75 | 13.89 | schematic | met |
-| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.080 | 0.076 | 0.106 | extracted core | met |
-| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.231 | 1.318 | 1.168 | extracted core | met |
-| rst_top to smp at the end of track (ns) | at least 0.3 | 0.641 | 0.955 | 0.492 | schematic | met |
-| smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.417 | 0.580 | 0.342 | schematic | met |
+| lowest top-plate voltage during conversion (V) | at least -0.1 | 0.075 | 0.066 | 0.096 | extracted DAC | met |
+| highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.200 | 1.226 | 1.175 | extracted DAC | met |
+| rst_top to smp at the end of track (ns) | at least 0.3 | 0.597 | 0.889 | 0.459 | schematic phases, extracted DAC as load | met |
+| smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.386 | 0.535 | 0.315 | schematic phases, extracted DAC as load | met |
 | comparator offset referred to vin, sigma of 30 samples (LSB) | at most 0.5 | 0.359 | 0.369 | 0.353 | schematic | met |
 | mean of the same 30 samples (LSB) | | -0.024 | 0.021 | -0.099 | schematic | |
-| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.044 | 0.047 | extracted core | met |
-| top-plate divider alpha | at least 0.8 | 0.850 | 0.865 | 0.827 | extracted core | met |
-| DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | 0.250 | 0.944 | 0.290 | extracted core | met |
-| DNL of the model without mismatch (LSB) | at most 0.5 | 0.038 | 0.045 | 0.045 | model | met |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.043 | 0.047 | 0.049 | extracted DAC | met |
+| top-plate divider alpha | at least 0.8 | 0.866 | 0.880 | 0.845 | extracted DAC | met |
+| DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | 0.102 | 0.475 | 0.119 | extracted core | met |
+| string subDAC alone: top-plate error 16 ns after each tap switch (mV), `signoff run signoff/rstring.toml` | at most 2.3 | 0.093 | 0.452 | 0.024 | extracted string | met |
+| DNL of the model without mismatch (LSB) | at most 0.5 | 0.042 | 0.047 | 0.050 | model | met |
 | DNL yield, 40 samples at ss | at least 0.95 | | 1.00 | | model | met |
-| INL in 40 samples at ss, worst (LSB, stretch) | at most 0.3 | | 0.116 | | model | met |
-| SNDR, near-Nyquist sine (dB, stretch) | at least 41 | 43.54 | 43.19 | 43.48 | model | met |
-| model against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core | met |
-| model against transistor top-plate residue within 4 LSB of vcm, referred to vin (LSB) | at most 0.25 | 0.018 | 0.152 | 0.012 | model and extracted core | met |
+| INL in 40 samples at ss, worst (LSB, stretch) | at most 0.3 | | 0.120 | | model | met |
+| SNDR, near-Nyquist sine (dB, stretch) | at least 41 | 43.50 | 43.27 | 43.45 | model | met |
+| model against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted DAC | met |
+| model against transistor top-plate residue within 4 LSB of vcm, referred to vin (LSB) | at most 0.25 | 0.020 | 0.141 | 0.014 | model and extracted DAC | met |
 | register bench failures, around the ideal model | 0 | 0 | | | RTL | met |
 | register outputs unknown after reset | 0 | 0 | | | gate netlist | met |
 | routed register: violations | 0 | 0 | | | OpenROAD | met |
 | routed register: slack at the slow and fast pair, 5 % derate (ns) | at least 0 | 0.134, 0.113 | | | OpenROAD | met |
-| string subDAC settling, drawn and extracted (mV) | at most 2.3 | | | | not drawn | pending |
 | comparator resolve time, drawn and extracted (ns) | at most 10 | 2.82 | 4.19 | 1.95 | schematic | pending |
 | sampled input with the phases drawn and extracted (mV) | at most 2.3 | | | | not drawn | pending |
 
@@ -80,25 +81,48 @@ so spec:comparator fails. The string mux with taps 3 and 4 swapped (`tests/fault
 fails the model's DNL row at every corner. The register that keeps every trial bit
 (`tests/faults/logic_keeps_trial.patch`) fails the register bench.
 
-The drawn DAC core (`layout/cdac.tcl`, `make layout`) measures 49.98 by 66.36 um, 3317 um2, for the
-6 by 6 array of 4 by 4 um MIM units with its dummy ring, the bit switches, the sampling gates and the
-top-plate reset. `signoff run signoff/cdac.toml` gives no DRC error, an LVS match with the cdac
-schematic, and catches the planted unit swap (`tests/faults/cdac_unit_swap.patch`) by LVS.
+Both blocks of the split DAC are drawn (`make layout`), each from explicit tables in one Magic
+script with the kit's generators, and every bench of `signoff/datsplice.toml` simulates their
+extractions. The areas are those that `signoff run` records from the GDS.
+
+The DAC core (`layout/cdac.tcl`) measures 44.01 by 50.21 um, 2216 um2 (3317 um2 in its first
+drawing), for the 6 by 6 array of 4 by 4 um MIM units with its dummy ring and, in one strip under
+the array in bit order, the bit switches (the widest folded into fingers), the sampling gates and
+the top-plate reset. The buses that cross the core run in one 3.3 um band under the array, and the
+top plate leaves the array between two dummies with vss on both sides, straight down to the reset
+switch and the top port. The extracted top plate couples 17.77, 8.97, 4.42, 2.29 and 2.29 fF to
+bottom6, bottom5, bottom4, bottom3 and bt (8:4.04:1.99:1.03:1.03), and 7.64 fF to vss; no
+switching net other than the bottom plates reaches 0.12 fF (design note "Switching nets coupled to
+the drawn top plate"). `signoff run signoff/cdac.toml` gives no DRC error, an LVS match with the
+cdac schematic, a LEF view, and catches the planted unit swap (`tests/faults/cdac_unit_swap.patch`)
+by LVS.
 
 ![DAC core layout](doc/cdac_layout.png)
 
+The string subDAC (`layout/rstring.tcl`) measures 18.70 by 43.46 um, 829 um2: eight res_high_po
+segments of 0.69 by 38.7 um in one row, all upright, with a dummy segment of the same size at each
+end, and beside the taps eight mux slices stacked from tap 0, each a transmission gate, its inverter
+and a nand of sel and cnv.
+`signoff run signoff/rstring.toml` gives no DRC error, an LVS match, a LEF view, and the row
+string_settle: switched from each neighbour and from taps 0 and 7, the top plate is within 0.093,
+0.452 and 0.024 mV of its final value 16 ns after the worst tap switch at tt, ss and ff. The string
+fault patches the schematic and the drawing together, so LVS still matches and the extraction
+carries the swap.
+
+![String subDAC layout](doc/rstring_layout.png)
+
 Offset. The offset bench's trial includes the reset pedestal, so its figure is the converter's
 offset before trim, not the comparator's alone. Without mismatch it reads +0.010, +0.057 and
--0.057 LSB at tt, ss and ff, and the weights deck on the extracted core puts the DAC's own share
-(the reset pedestal that the dummy switch leaves) at -0.004, -0.047 and +0.070 LSB (the model's
-block runs in the sign-off run above). The model takes the comparator's share as the offset bench's
+-0.057 LSB at tt, ss and ff, and the weights deck on the extracted DAC puts the DAC's own share
+(the reset pedestal that the 0.7 um dummy switch leaves) at +0.001, +0.004 and -0.002 LSB (the
+model's block runs in the sign-off run above). The model takes the comparator's share as the offset bench's
 figure less the pedestal and the pedestal from the weights deck, so the pedestal is counted once,
-and its transfer's offset without mismatch is +0.005, +0.052 and -0.065 LSB. The converter's
+and its transfer's offset without mismatch is -0.000, +0.002 and +0.005 LSB. The converter's
 systematic offset is thus under 0.1 LSB at every corner, and its spread is the sigma of 0.35 to
 0.37 LSB above; the converter has no trim.
 
 Reference. vref feeds the string (eight res_high_po segments, 150 kOhm at typical), which draws 8 uA
-at 1.2 V, plus the DAC's switching charge: 12.2 uW from vref at tt is a mean current of 10.2 uA.
+at 1.2 V, plus the DAC's switching charge: 12.1 uW from vref at tt is a mean current of 10.1 uA.
 Through a reference source of 50 Ohm, as the benches assume, the string's 8 uA lowers vref by 0.4 mV.
 That is a gain error of -0.033 %, -0.04 LSB at full scale.
 
@@ -114,17 +138,18 @@ bisection with the noise off, and a 1024-sample sine of 509 cycles. `scripts/lin
 DNL, INL and SNDR. Each weight and tap is the sampled vin that returns the top plate to vcm at the
 latch instant, as the weights deck takes it. The comparator offset is the offset bench's less the
 reset pedestal, which the weights deck's all-zero level holds already. The sampling lag is the
-track time constant against vin. A model sample took 44 to 50 s at ss in the sign-off run.
+track time constant against vin. A model sample took 39 to 59 s at ss in the sign-off run.
 
 Two checks see the model itself, since the 16 inputs sit at code centres and a model error moves a
 code only beyond 0.5 LSB. The agree bench compares the model's top-plate residue with the
 transistors' at every latch instant within 4 LSB of vcm, for decisions of the same trial code,
 referred to vin (`scripts/residue.tcl`), and the project's row agree_residue holds it within
 0.25 LSB. The model on its ideal parameters reads 0.665 LSB there at tt, while its codes still
-agree (`make agree-ideal`, `doc/records/agree-ideal-tt.txt`). At ss the worst of 0.152 LSB falls on
-inputs that follow a full-scale step, where the transistors' top plate is about 1 mV higher than
+agree (`make agree-ideal`, `doc/records/agree-ideal-tt.txt`). At ss the worst of 0.141 LSB falls on
+the input that follows a full-scale step (code 127 after code 0), where the transistors' top plate
+is about 1 mV higher than
 the model's: the reset switch has not quite returned the top plate to vcm by the sampling instant,
-the same effect that the track row reads at ss (0.68 mV), and the model has no term for it.
+the same effect that the track row reads at ss (0.64 mV), and the model has no term for it.
 `tests/test_model.tcl` runs the model in Icarus on typed parameter files and checks the transition
 levels that the charge equation gives, with errors of both signs and a noise case, and a copy with
 the offset's sign flipped (`tests/cases/model_offset_sign.patch`) must fail it.
@@ -141,7 +166,7 @@ The first review's case of a register that loads its first trial at the edge tha
 on a patched copy (`make trial-copy`, `doc/records/trial-copy.txt`). The top plate stayed in range,
 because cnv rises about 1 ns after the bit lines settle; the register keeps the safer order.
 
-The sign-off verdict is SIGNOFF PASS for datsplice.toml and cdac.toml. rstring.toml,
+The sign-off verdict is SIGNOFF PASS for datsplice.toml, cdac.toml and rstring.toml.
 comparator.toml and phases.toml end SIGNOFF OPEN: their blocks are not drawn yet, so their rows
 stand in `signoff/pending`, with the drawing steps still to come.
 
@@ -201,9 +226,10 @@ make test      # builds everything and runs the project's own tests
 `signoff run signoff/datsplice.toml` runs every bench at the tt, ss and ff corners, the planted faults
 and the checks of the locked limits. `signoff run signoff/cdac.toml` checks the drawn DAC core: DRC,
 LVS against the cdac schematic, extraction, the cdac_settle deck on the extraction alone, and the
-planted layout fault. `signoff/rstring.toml`, `signoff/comparator.toml` and `signoff/phases.toml`
-hold the locked rows of the string subDAC, the comparator and the phases. Those blocks are not drawn
-yet, so their rows stand in the pending list (the comparator row is met on the schematics).
+planted layout fault. `signoff run signoff/rstring.toml` checks the drawn string subDAC likewise,
+with the string_settle deck on its extraction. `signoff/comparator.toml` and `signoff/phases.toml`
+hold the locked rows of the comparator and the phases. Those blocks are not drawn yet, so their rows
+stand in the pending list (the comparator row is met on the schematics).
 `.ci/run` builds from source, runs the five configurations side by side, each in its own
 build/signoff/NAME, prints the pending list, runs the tests and prints its wall and CPU time.
 
@@ -228,12 +254,12 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 
 | run | time |
 |---|---|
-| the five `signoff run`s side by side with the build, on a clean clone of commit cf2b611 | 1257 s wall, 125 CPU minutes |
-| `.ci/run` with an empty HOME on a clean clone of commit 56d22d1, tests included | 1222 s wall, 123 CPU minutes (user) |
-| convert bench with the extracted DAC core, in that run, at tt, ss and ff | 776 s, 728 s and 741 s |
-| agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 744 s, 755 s and 734 s |
-| model bench, one sample at ss, in that run | 44 to 50 s |
-| offset bench, one mismatch sample | 4 to 9 s |
+| `.ci/run` with an empty HOME on a clean clone of commit 9309d71: build, the five `signoff run`s side by side, tests | 1083 s wall (1060 s to the end of sign-off), 108 CPU minutes (user) |
+| convert bench with the extracted DAC, in that run, at tt, ss and ff | 634 s, 635 s and 611 s |
+| agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 532 s, 564 s and 534 s |
+| model bench, one sample at ss, in that run | 39 to 59 s |
+| convert bench alone at tt, `signoff sim signoff/datsplice.toml convert --corner tt`, the string as schematic (commit f5b80ba) and extracted (commit 53adc6e), both at once on an otherwise idle machine | 378 s and 372 s |
+| offset bench, one mismatch sample, in that run | 4 to 7 s |
 
 The agree and convert benches dominate CI. Their corners run side by side, beside the 43 model runs,
 and the four small configurations run beside them. The times of single runs are read from their run
