@@ -39,11 +39,11 @@ xunit13 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xunit14 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xunit15 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xunit16 top bottom sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
-* Top-plate wiring, from the extraction of the drawn DAC core: 12.8 fF to the substrate,
-* 1.8 fF to rst_top and 0.73 fF to rst_b
-ctop top 0 13f
-ctoprst top rst_top 1.8f
-ctoprstb top rst_b 0.73f
+* Top-plate wiring, from the extraction of the drawn DAC core: 7.64 fF to vss, 0.05 fF to
+* rst_top and 0.11 fF to rst_b
+ctop top 0 7.64f
+ctoprst top rst_top 0.05f
+ctoprstb top rst_b 0.11f
 
 * TOP PLATE RESET
 * The cdac's reset group: the reset NMOS, and the dummy on the top plate that its inverter turns on
@@ -58,8 +58,8 @@ xrstinvp rst_b rst_top vdda vdda sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0
 + pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 xrstinvn rst_b rst_top 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 + pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-xrstdummy top rst_b top 0 sky130_fd_pr__nfet_01v8 W=2.1 L=0.15 nf=1 ad=0.609 as=0.609
-+ pd=4.78 ps=4.78 nrd=0.138 nrs=0.138 sa=0 sb=0 sd=0
+xrstdummy top rst_b top 0 sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 nf=1 ad=0.203 as=0.203
++ pd=1.98 ps=1.98 nrd=0.414 nrs=0.414 sa=0 sb=0 sd=0
 
 * COMPARATOR
 xbias vbp vdda 0 bias
