@@ -71,52 +71,56 @@ first track phase lasts until the synchroniser has released the register, two cl
 
 ## Results
 
-Every figure below comes from `signoff run signoff/datsplice.toml` on a clean clone of commit
-cf2b611 (SIGNOFF PASS, run beside the other four configurations as CI runs them, 1257 s with the
-build on 8 cores), unless its row says otherwise. The
+Every figure below comes from `signoff run signoff/datsplice.toml` in `.ci/run` on a clean clone
+of commit 9309d71 (SIGNOFF PASS, run beside the other four configurations, 1083 s for the whole of
+CI on 8 cores), unless its row says otherwise. The
 corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V,
 85 C, resistors and capacitors low). The source column says what was simulated. "Schematic" is the
-transistor netlist of the xschem sheets and the register's gate netlist. "Extracted core" means
-the converter with the DAC core (cdac) extracted from its Magic layout and every other block from
-its schematic. "Model" is the real-number SystemVerilog model, whose weights, taps, offset, noise
-and sampling lag come from block runs of the same corner and sample on the extracted core.
+transistor netlist of the xschem sheets and the register's gate netlist. "Extracted DAC" means
+the converter with both drawn blocks of the split DAC, the DAC core (cdac) and the string subDAC
+(rstring), extracted from their Magic layouts and every other block from its schematic. "Model" is
+the real-number SystemVerilog model, whose weights, taps, offset, noise and sampling lag come from
+block runs of the same corner and sample on the extracted DAC.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| code error of the 16 stepped inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted core |
-| model codes against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted core |
-| model against transistor top-plate residue within 4 LSB of vcm (LSB) | at most 0.25 | 0.018 | 0.152 | 0.012 | model and extracted core |
-| DNL without mismatch (LSB) | at most 0.5 | 0.038 | 0.045 | 0.045 | model |
-| INL without mismatch (LSB) | | 0.032 | 0.073 | 0.035 | model |
+| code error of the 16 stepped inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted DAC |
+| model codes against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted DAC |
+| model against transistor top-plate residue within 4 LSB of vcm (LSB) | at most 0.25 | 0.020 | 0.141 | 0.014 | model and extracted DAC |
+| DNL without mismatch (LSB) | at most 0.5 | 0.042 | 0.047 | 0.050 | model |
+| INL without mismatch (LSB) | | 0.038 | 0.080 | 0.038 | model |
 | DNL yield, 40 mismatch samples within 0.5 LSB | at least 0.95 | | 1.00 (40 of 40) | | model |
-| worst DNL of the 40 samples (LSB) | | | 0.115 | | model |
-| worst INL of the 40 samples (LSB) | at most 0.3 | | 0.116 | | model |
-| SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.54 | 43.19 | 43.48 | model |
-| SNDR over the 40 samples (dB) | | | 43.16 to 43.59 | | model |
-| ENOB (bits) | | 6.94 | 6.88 | 6.93 | model |
+| worst DNL of the 40 samples (LSB) | | | 0.116 | | model |
+| worst INL of the 40 samples (LSB) | at most 0.3 | | 0.120 | | model |
+| SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.50 | 43.27 | 43.45 | model |
+| SNDR over the 40 samples (dB) | | | 42.61 to 43.54 | | model |
+| ENOB (bits) | | 6.93 | 6.90 | 6.93 | model |
 | converter offset before trim, comparator mismatch and reset pedestal: mean of 30 samples (LSB) | | -0.024 | 0.021 | -0.099 | schematic with the DAC core's pedestal |
 | converter offset before trim: sigma of 30 samples (LSB) | at most 0.5 | 0.359 | 0.369 | 0.353 | schematic with the DAC core's pedestal |
-| offset of the transfer without mismatch (LSB) | | 0.005 | 0.052 | -0.065 | model |
-| gain error of the transfer (%) | | -0.035 | -0.035 | -0.040 | model |
+| offset of the transfer without mismatch (LSB) | | -0.000 | 0.002 | 0.005 | model |
+| gain error of the transfer (%) | | -0.036 | -0.035 | -0.039 | model |
 | comparator input noise, estimate from .noise without the latch's own noise (mV rms) | | 0.362 | 0.349 | 0.386 | schematic |
-| the same referred to vin (LSB rms) | | 0.046 | 0.043 | 0.050 | schematic |
-| power, all supplies (uW) | at most 150 at tt | 68.6 | 53.3 | 96.5 | extracted core |
-| of which vdda (uW) | | 38.5 | 28.0 | 58.2 | extracted core |
-| of which vddd, the register (uW) | | 17.9 | 13.7 | 25.1 | extracted core |
-| of which vref (uW) | | 12.2 | 11.5 | 13.1 | extracted core |
+| the same referred to vin (LSB rms) | | 0.045 | 0.042 | 0.049 | schematic |
+| power, all supplies (uW) | at most 150 at tt | 66.3 | 51.4 | 93.6 | extracted DAC |
+| of which vdda (uW) | | 36.6 | 26.5 | 55.9 | extracted DAC |
+| of which vddd, the register (uW) | | 17.6 | 13.5 | 24.7 | extracted DAC |
+| of which vref (uW) | | 12.1 | 11.4 | 13.0 | extracted DAC |
 | comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.82 | 4.19 | 1.95 | schematic |
-| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.172 | 0.499 | 0.139 | extracted core |
-| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.619 | 0.305 | extracted core |
-| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.005 | 0.680 | 0.001 | extracted core |
-| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.041 | 0.044 | 0.047 | extracted core |
-| top-plate divider alpha | at least 0.8 | 0.850 | 0.865 | 0.827 | extracted core |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.209 | 0.564 | 0.157 | extracted DAC |
+| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.692 | 0.327 | extracted DAC |
+| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.002 | 0.640 | 0.001 | extracted DAC |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.043 | 0.047 | 0.049 | extracted DAC |
+| top-plate divider alpha | at least 0.8 | 0.866 | 0.880 | 0.845 | extracted DAC |
+| string subDAC alone: top-plate error 16 ns after the worst tap switch (mV) | at most 2.3 | 0.093 | 0.452 | 0.024 | extracted string |
+| DAC core alone: top-plate error after each step (mV) | at most 2.3 | 0.102 | 0.475 | 0.119 | extracted core |
 | bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.095 | 0 | schematic |
 
 Offset is given before trim. The offset bench decides with the DAC core's reset group on the top
 plate, so its figure holds the reset pedestal as well as the comparator's mismatch, and it is the
 converter's offset, not the comparator's alone. Its sigma of about 0.36 LSB (3.4 mV) is the spread
 that a part shows, because the converter has no trim. Over the 30 samples at each corner it ranged
-from -1.02 to +0.68 LSB. The offset of the transfer without mismatch (model) is the same quantity
+from -1.02 to +0.68 LSB (the same samples as in earlier runs: the offset bench holds the DAC
+core's reset group from its schematic). The offset of the transfer without mismatch (model) is the same quantity
 at the nominal part: the model takes the pedestal from the weights deck and the comparator's share
 as the offset bench's figure less that pedestal, so the pedestal is counted once. It is under
 0.1 LSB. A positive offset reads high.
@@ -136,9 +140,20 @@ and 0.113 ns over ff_100C_1v95 and ff_n40C_1v95. The port budgets count from the
 clock arrival. Its Icarus bench finds no failure in 492 conversions around the ideal model, and
 the reset test finds no unknown output after the synchroniser releases.
 
-The drawn DAC core measures 49.98 by 66.36 um (3317 um2). `signoff run signoff/cdac.toml` finds
-no DRC error and an LVS match, and its top plate settles to 0.250, 0.944 and 0.290 mV at tt, ss
-and ff (`signoff run signoff/cdac.toml` on the same clean clone of commit cf2b611).
+The split DAC is drawn in two blocks, each extracted in every bench of the converter. The areas
+are those that `signoff run` records from the GDS, in the same CI run.
+
+| block | size (um) | area (um2) | contents |
+|---|---|---|---|
+| cdac, the DAC core | 44.01 by 50.21 | 2216 | 6 by 6 MIM array with dummy ring, bit switches, sampling gates, top-plate reset |
+| rstring, the string subDAC | 18.70 by 43.46 | 829 | 8 res_high_po segments with end dummies, 8:1 mux with cnv gating |
+| split DAC | | 3045 | |
+
+`signoff run signoff/cdac.toml` and `signoff run signoff/rstring.toml` find no DRC error and an
+LVS match for each, write a LEF view of each, and give the "alone" rows above on the extraction
+of each block by itself. The extracted top plate of the core couples 17.77, 8.97, 4.42, 2.29 and
+2.29 fF to the bottom plates of bits 6 to 3 and the termination (8:4.04:1.99:1.03:1.03), and
+7.64 fF to vss.
 
 ## Plots
 
@@ -157,10 +172,12 @@ Spectrum of 1024 samples of a 509-cycle sine at tt (model, noise on).
 ![Top plate during one conversion](datasheet_transient.png)
 
 Top plate during the track of 1.195 V after a code of 0 and its conversion, at tt (converter with
-the extracted DAC core, from the convert bench). rst_top holds the top plate at vcm in track, and
+the DAC core and string extracted, from the convert bench). rst_top holds the top plate at vcm in track, and
 each bit step then halves the distance to vcm.
 
 ![DAC core layout](cdac_layout.png)
+
+![String subDAC layout](rstring_layout.png)
 
 ![Register after routing](sar_logic_routed.png)
 
@@ -169,8 +186,8 @@ each bit step then halves the distance to vcm.
 - SNDR, DNL and INL on transistors: they come from the model alone, which the 16-input bench
   compares with the transistors code for code and by the top-plate residue near each threshold.
 - The latch's own noise, the sampled kT/C noise and any noise in transient simulation.
-- The layout of the string, the comparator, the phases and the whole converter, so no converter
-  area and no extracted figure for those blocks. The register's netlist in the converter benches
+- The layout of the comparator, the phases and the whole converter, so no converter area and no
+  extracted figure for those blocks. The register's netlist in the converter benches
   is the synthesised one, without its clock tree.
 - Supply and reference rejection, a reference source other than 50 Ohm, clock jitter, input
   frequencies other than the one sine, and metastability rates.

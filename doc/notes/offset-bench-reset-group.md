@@ -23,7 +23,8 @@ Over the 30 fixed-seed samples (`signoff sim signoff/datsplice.toml offset --cor
 | ss | 0.369 LSB | 0.363 LSB | +0.021 LSB | -0.037 LSB | +0.044 mV |
 | ff | 0.353 LSB | 0.346 LSB | -0.099 LSB | -0.039 LSB | +0.019 mV |
 
-The old columns are from the sign-off run of commit 9309d71. With the old deck the pedestal at
+The old columns are from the sign-off run of commit 9309d71, the new ones from `signoff sim` on
+the deck of commit 7312550 with the schematic comparator. With the old deck the pedestal at
 nominal was -0.07, -0.41 and +0.48 mV at tt, ss and ff, and the mean followed it; with the redrawn
 core's group the pedestal is under 0.05 mV at every corner, as the weights deck reads it on the
 extracted core, and the mean is the same -0.04 LSB at each.
