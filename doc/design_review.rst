@@ -217,7 +217,9 @@ model and its linearity code, and the drawn core with the register's flow), ran 
 Icarus and Magic jobs in scratch copies, and read the outputs of a CI run. A further review then read
 the plan's new sections on drawn blocks, benches, model checks and CI time with the five locked
 limit files, without simulation. The findings on the drawing are covered as each block is drawn;
-until then each stands in the pending list, as said in its row.
+until then each stands in the pending list, as said in its row. A review of the bench repairs then
+read the repaired track deck, the agree-ideal record and the noise text; its five findings follow
+the noise row, and the last row was found while the redrawn core was landed.
 
 .. list-table::
    :header-rows: 1
@@ -231,18 +233,24 @@ until then each stands in the pending list, as said in its row.
        array was planned to be drawn, so the string runs as a schematic with estimated loads in every
        bench.
      - serious
-     - The string is drawn by its own script with equal unit segments and end dummies, and gets a
-       configuration of kind analog with the locked row string_settle.
-     - Not covered yet. ``signoff/rstring.toml`` includes the locked row, which stands in the
-       pending list with the key rstring_layout until the string is drawn.
+     - The string is drawn by its own script (``layout/rstring.tcl``): eight equal res_high_po
+       segments in one row with a dummy at each end, the mux slices beside the taps. Its
+       configuration of kind analog gives the locked row string_settle, and every bench of
+       datsplice.toml simulates the extracted string.
+     - ``signoff run signoff/rstring.toml`` in the sign-off run below: SIGNOFF PASS, no DRC error,
+       72 devices and 13 ports matched by LVS, a LEF view, and string_settle 0.093, 0.452 and
+       0.024 mV at tt, ss and ff on the extraction; 18.70 by 43.46 um, 829 um2. The datsplice
+       run's notes list no rstring among the blocks simulated without a layout.
    * - The track deck held b6 and tap 0 through conversion, so its 0 to 1.2 V step moved 8 of the
        16 units. It read 0.568 mV at ss where the converter's own step leaves about 0.75 mV before
        sampling.
      - serious
      - The deck drives code 0 before the rising step and code 127 before the falling one, with the
        MSB trial through each track phase, so all 16 units move.
-     - The track row at every corner: 0.005, 0.680 and 0.001 mV at tt, ss and ff (0.568 mV at ss with the old deck) (sign-off run below). At ss the top plate
-       is the larger part (design note "A bottom-plate measure passed a slow reset switch").
+     - The track row at every corner: 0.002, 0.640 and 0.001 mV at tt, ss and ff in the sign-off
+       run below, with the redrawn core (0.680 mV at ss on the first drawing, 0.568 mV with the old
+       deck). At ss the top plate is the larger part (design note "A bottom-plate measure passed a
+       slow reset switch").
    * - At ff, 1.62 V, 85 C with vin = 1.2 V the first decision puts the top plate at 0.1 V, where
        the preamplifier pair carries the whole tail with 20 mV across it. Its channel ties the
        floating top plate to the preamplifier's output, and dac_settle_ff_low_supply read 1.50 mV.
@@ -253,16 +261,20 @@ until then each stands in the pending list, as said in its row.
        own 0.1 mV. Lower outputs would keep it saturated but cost the StrongARM its decision at ss
        (design note "Preamplifier pair in triode slowed the top plate", attempts 5 and 6).
      - dac_settle and its two crossing rows. With the latch load and the old loads the deck read
-       1.68 mV at ff with 1.62 V. In the sign-off run below: 0.172, 0.499 and 0.139 mV at tt, ss and ff, 0.305 mV at ff with 1.62 V and 0.619 mV at ss with 85 C (the last two are the string's tap step and the first decision at 1.2 V). The offset row
-       holds: sigma 0.359, 0.369 and 0.353 LSB over 30 samples at tt, ss and ff, and the comparator resolves 1 mV in 2.82, 4.19 and 1.95 ns.
+       1.68 mV at ff with 1.62 V. In the sign-off run below, with the string and the redrawn core
+       extracted: 0.209, 0.564 and 0.157 mV at tt, ss and ff, 0.327 mV at ff with 1.62 V and
+       0.692 mV at ss with 85 C. The comparator resolves 1 mV in 2.82, 4.19 and 1.95 ns there. The
+       offset row holds: sigma 0.352, 0.363 and 0.346 LSB over 30 samples at tt, ss and ff
+       (``signoff sim`` on the corrected offset deck of commit 7312550, see the last row).
    * - The 16 agree inputs sit at code centres and the transistor codes equal the ideal ones, so a
        model that always returns ideal codes, or one with 0.3 LSB errors, reads code_diff_lsb = 0.
      - serious
      - The agree bench also compares the model's top-plate residue with the transistors' at every
        latch instant within 4 LSB of vcm, referred to vin, for decisions of the same trial code.
-     - The project's row agree_residue (at most 0.25 LSB): 0.018, 0.152 and 0.012 LSB at tt, ss and ff in the sign-off run below.
-       The model on its ideal parameters reads 0.665 LSB at tt (``make agree-ideal``,
-       doc/records/agree-ideal-tt.txt) and misses it, while its code_diff_lsb stays 0.
+     - The project's row agree_residue (at most 0.25 LSB): 0.020, 0.141 and 0.014 LSB at tt, ss
+       and ff in the sign-off run below. The model on its ideal parameters misses it at tt, while
+       its code_diff_lsb stays 0 (``make agree-ideal``, doc/records/agree-ideal-tt.txt, which
+       names its commit and figure).
    * - No gating check ran the model's offset, pedestal or noise. A sign flip of the offset term
        passed every row and would silently change the datasheet's offset.
      - serious
@@ -279,27 +291,40 @@ until then each stands in the pending list, as said in its row.
      - serious
      - The layout rule deletes the old GDS first, and each drawing script exits non-zero on any
        error.
-     - Not covered yet. It comes with the redrawn DAC core and the drawn string, with a test that
-       breaks a drawing in a copy; the pending key cdac_redraw holds it.
+     - tests/test_layout.tcl in ``make test``: a copy of the Makefile and layout/ with a stale GDS
+       and LEF, patched by tests/cases/cdac_band_typo.patch (a comma for a decimal point in the
+       band table), makes Magic exit non-zero and ``make build/layout/cdac.gds`` fail with
+       neither file left; the intact copy builds. Both drawing scripts catch every error from
+       their first line.
    * - The drawn core searches for device places and packs 24 bus lanes, so its floorplan cannot be
        read from the source, and its switch section is as large as the array.
      - serious
      - Every drawing places from an explicit table; the core is redrawn under 2400 um2.
-     - Not covered yet (pending key cdac_redraw).
+     - ``layout/cdac.tcl`` places from its plan, track, band and slice tables, with the switch
+       slices under the array in bit order, the crossing buses in one 3.3 um band and the widest
+       switches folded. ``signoff run signoff/cdac.toml`` in the sign-off run below: SIGNOFF PASS,
+       44.01 by 50.21 um, 2216 um2 (3317 um2 before), the rewritten unit swap caught by LVS,
+       a LEF view, and cdac_settle 0.102, 0.475 and 0.119 mV at tt, ss and ff.
    * - The top plate runs 53 um down the cell edge in metal4 to a corner port, unshielded, with
        about 4 fF to the substrate on that run.
      - serious
      - The reset switch and the top port sit beside the top-plate join, and vss guards the top plate
        wherever it leaves the array.
-     - Not covered yet (pending key cdac_redraw). The present couplings are in the design note
-       "Switching nets coupled to the drawn top plate".
+     - The extraction of the landed core (``signoff extract signoff/cdac.toml cdac`` on commit
+       9309d71) gives 17.77, 8.97, 4.42, 2.29 and 2.29 fF from the top plate to bottom6, bottom5,
+       bottom4, bottom3 and bt, 7.64 fF to vss (12.81 fF before), 0.05 fF to rst_top (1.79) and
+       0.11 fF to rst_b (0.73); no bit, cnv, gnd_on or ref_on net reaches 0.05 fF (design note
+       "Switching nets coupled to the drawn top plate"). The reset dummy was retuned from 2.1 to
+       0.7 um for it (design note "Reset pedestal set a uniform offset of -0.2 LSB").
    * - Once the latch and the string are drawn, their faults, which patch only the schematics, no
        longer reach the benches, which simulate the unchanged layouts.
      - serious
      - A circuit fault patches the schematic and the block's drawing script together.
-     - Not at issue yet: the latch and the string are schematics in every bench, so both faults
-       still reach them, and the sign-off run below catches them. It applies once each block is
-       drawn (pending keys rstring_layout and comparator_layout).
+     - The string fault (tests/faults/string_swap.patch) patches cells/rstring.sch and
+       layout/rstring.tcl and is built by ``make cells layout``; the sign-off run below catches it
+       by model_dnl (1.00 LSB at every corner). The latch is still a schematic in every bench, so
+       its fault reaches it as before; its layout half comes with the drawn latch (pending key
+       comparator_layout).
    * - The register's routed die is 64.9 by 64.9 um for 1160 um2 of cells, so the converter could
        not meet its area aim.
      - serious
@@ -310,14 +335,17 @@ until then each stands in the pending list, as said in its row.
      - serious
      - The small configurations run beside datsplice.toml, each in its own build/signoff/NAME, and
        the CI log gives its wall and CPU time.
-     - ``.ci/run`` at each landing: the five configurations of a clean clone of commit cf2b611 took 1257 s with the build on 8 cores and 125 CPU minutes side by side; the wall and CPU time of .ci/run itself are printed at the end of its log.
+     - ``.ci/run`` at each landing: on a clean clone of commit 9309d71, with an empty HOME, it
+       took 1083 s and 108 CPU minutes (user) on 8 cores, tests included; the wall and CPU time of
+       .ci/run itself are printed at the end of its log.
    * - Once every block is drawn, the wires between blocks would belong to no extraction and vanish
        from the converter's benches.
      - minor
      - The estimated wires between blocks stay in the top netlist until the converter is drawn as
        one macro.
-     - netlist/datsplice.spice keeps them; alpha at ff on the extracted core (0.827 in the
-       sign-off run below).
+     - netlist/datsplice.spice keeps them, and says that the wiring inside the core and the
+       string comes from their extractions; alpha at ff on the extracted DAC is 0.845 in the
+       sign-off run below.
    * - The comparator row is labelled schematic, but once the comparator is drawn it is measured on
        the extraction.
      - minor
@@ -330,4 +358,51 @@ until then each stands in the pending list, as said in its row.
        the factor is larger, worst at ss.
      - The noise deck, in the sign-off run below: 0.362, 0.349 and 0.386 mV rms at tt, ss and ff, a gain of 1.29, 1.20 and 1.43. With the latch at 0.52 mV rms at its input the factor is 1.50, 1.59 and 1.37, worst at ss (0.56 mV rms); README and datasheet give that worst.
 
-The sign-off run behind these figures is ``signoff run`` on a clean clone of commit cf2b611, with the five configurations side by side as .ci/run runs them (schematic cells with the extracted DAC core, model parameters from their block runs).
+   * - The track deck held lclk low, but in the converter the StrongARM evaluates in the second
+       half of every track clock and resets at the edge that ends track, 0.6 ns before rst_top
+       falls.
+     - minor
+     - The deck clocks the latch from the phases' lclk.
+     - The design note "A bottom-plate measure passed a slow reset switch": track at ss 0.680 mV
+       before and 0.679 mV after (``signoff sim signoff/datsplice.toml track`` on commits 294a437
+       and 5de1c3e), and 0.640 mV in the sign-off run below with the redrawn core.
+   * - The track deck's comment said that the conversion from 50 ns ends at code 0 with tap 0, but
+       the register holds its last trial, so the DAC ends at 0000 with tap 1.
+     - minor
+     - The deck drives sel1 there as the converter does, and its comment says so.
+     - benches/track.sp from commit 5de1c3e; the same runs as the row above.
+   * - doc/records/agree-ideal-tt.txt came from a commit before the 5/3 um loads and the repaired
+       benches, and ``make agree-ideal`` did not fail when the ideal model met the residue row.
+     - minor
+     - ``make agree-ideal`` fails unless the ideal model's residue_lsb exceeds the row's
+       0.25 LSB, and the record is rerun on the commit that lands.
+     - doc/records/agree-ideal-tt.txt, which names the commit it was run on and its residue_lsb.
+   * - The noise text put the true input noise at up to about 1.5 times the estimate, but at ss it
+       is 1.59 times.
+     - minor
+     - README, datasheet and this review give the worst factor, 1.59 at ss.
+     - The noise row above, with the figures of the sign-off run below.
+   * - After the largest input step at ss the top plate is 172 mV from vcm 20 ns before the end of
+       track and 0.61 mV at the fall of rst_top, falling with a time constant of about 3.4 ns.
+       Not a fault: it sets what a finer or faster conversion needs from the reset switch.
+     - note
+     - Recorded, with no change to the design.
+     - The design note "A bottom-plate measure passed a slow reset switch", section "Decay of the
+       top plate at ss", from the ss convert waveform of the sign-off run of commit cf2b611 and a
+       measure added to a copy of the track deck.
+   * - Found while landing the redrawn core: the offset deck's own copy of the cdac's reset group
+       kept the first drawing's 2.1 um dummy and top-plate wiring, so the sign-off run below read
+       the offset row on a pedestal that the converter no longer has.
+     - minor
+     - The deck takes the redrawn core's 0.7 um dummy and wiring, and a test reads its four
+       reset devices against the cdac netlist.
+     - tests/test_benches.tcl in ``make test``. ``signoff sim signoff/datsplice.toml offset`` on
+       commit 7312550: sigma 0.352, 0.363 and 0.346 LSB and mean -0.038, -0.037 and -0.039 LSB at
+       tt, ss and ff, against 0.359, 0.369 and 0.353 and -0.024, +0.021 and -0.099 LSB in the
+       sign-off run below (design note "The offset bench kept the first drawing's reset group").
+
+The sign-off run behind these figures is ``.ci/run`` with an empty HOME on a clean clone of commit
+9309d71, which runs the five configurations side by side (datsplice, cdac and rstring SIGNOFF PASS,
+comparator and phases SIGNOFF OPEN with only pending rows failing), with the DAC core and the string
+extracted in every bench of the converter, schematic bias, preamplifier, latch and phases, and model
+parameters from their block runs. Rows that name another run come from it.

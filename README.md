@@ -55,8 +55,8 @@ come from block runs of the same corner and sample on the extracted DAC.
 | highest top-plate voltage during conversion (V) | at most vdda + 0.1 | 1.200 | 1.226 | 1.175 | extracted DAC | met |
 | rst_top to smp at the end of track (ns) | at least 0.3 | 0.597 | 0.889 | 0.459 | schematic phases, extracted DAC as load | met |
 | smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.386 | 0.535 | 0.315 | schematic phases, extracted DAC as load | met |
-| comparator offset referred to vin, sigma of 30 samples (LSB) | at most 0.5 | 0.359 | 0.369 | 0.353 | schematic | met |
-| mean of the same 30 samples (LSB) | | -0.024 | 0.021 | -0.099 | schematic | |
+| comparator offset referred to vin, sigma of 30 samples (LSB), `signoff sim signoff/datsplice.toml offset` on commit 7312550 | at most 0.5 | 0.352 | 0.363 | 0.346 | schematic | met |
+| mean of the same 30 samples (LSB), same runs | | -0.038 | -0.037 | -0.039 | schematic | |
 | largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.043 | 0.047 | 0.049 | extracted DAC | met |
 | top-plate divider alpha | at least 0.8 | 0.866 | 0.880 | 0.845 | extracted DAC | met |
 | DAC core alone: top-plate error after each step (mV), `signoff run signoff/cdac.toml` | at most 2.3 | 0.102 | 0.475 | 0.119 | extracted core | met |
@@ -112,14 +112,19 @@ carries the swap.
 ![String subDAC layout](doc/rstring_layout.png)
 
 Offset. The offset bench's trial includes the reset pedestal, so its figure is the converter's
-offset before trim, not the comparator's alone. Without mismatch it reads +0.010, +0.057 and
--0.057 LSB at tt, ss and ff, and the weights deck on the extracted DAC puts the DAC's own share
-(the reset pedestal that the 0.7 um dummy switch leaves) at +0.001, +0.004 and -0.002 LSB (the
-model's block runs in the sign-off run above). The model takes the comparator's share as the offset bench's
-figure less the pedestal and the pedestal from the weights deck, so the pedestal is counted once,
-and its transfer's offset without mismatch is -0.000, +0.002 and +0.005 LSB. The converter's
+offset before trim, not the comparator's alone. The bench carries a copy of the cdac's reset group,
+which the sign-off run above still held with the first drawing's 2.1 um dummy; it now has the
+redrawn core's 0.7 um dummy and wiring, and a test reads its devices against the cdac netlist
+(design note "The offset bench kept the first drawing's reset group"). The offset figures here come
+from `signoff sim` on that deck: the offset rows above (commit 7312550) and the model's block runs
+without mismatch (`signoff sim signoff/datsplice.toml model --samples 0`, commit 9366814). Without
+mismatch the offset bench reads -0.003, -0.010 and +0.003 LSB at tt, ss and ff, and the weights deck
+on the extracted DAC puts the DAC's own share (the reset pedestal that the 0.7 um dummy switch
+leaves) at +0.001, +0.004 and -0.002 LSB. The model takes the comparator's share as the offset
+bench's figure less the pedestal and the pedestal from the weights deck, so the pedestal is counted
+once, and its transfer's offset without mismatch is +0.000, -0.009 and +0.007 LSB. The converter's
 systematic offset is thus under 0.1 LSB at every corner, and its spread is the sigma of 0.35 to
-0.37 LSB above; the converter has no trim.
+0.36 LSB above; the converter has no trim.
 
 Reference. vref feeds the string (eight res_high_po segments, 150 kOhm at typical), which draws 8 uA
 at 1.2 V, plus the DAC's switching charge: 12.1 uW from vref at tt is a mean current of 10.1 uA.

@@ -78,7 +78,9 @@ corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) an
 85 C, resistors and capacitors low). The source column says what was simulated. "Schematic" is the
 transistor netlist of the xschem sheets and the register's gate netlist. "Extracted DAC" means
 the converter with both drawn blocks of the split DAC, the DAC core (cdac) and the string subDAC
-(rstring), extracted from their Magic layouts and every other block from its schematic. "Model" is
+(rstring), extracted from their Magic layouts and every other block from its schematic.
+"Extracted core" and "extracted string" are one block's extraction alone in its own bench
+(`signoff run signoff/cdac.toml` and `signoff run signoff/rstring.toml`, in the same CI run). "Model" is
 the real-number SystemVerilog model, whose weights, taps, offset, noise and sampling lag come from
 block runs of the same corner and sample on the extracted DAC.
 
@@ -95,9 +97,9 @@ block runs of the same corner and sample on the extracted DAC.
 | SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.50 | 43.27 | 43.45 | model |
 | SNDR over the 40 samples (dB) | | | 42.61 to 43.54 | | model |
 | ENOB (bits) | | 6.93 | 6.90 | 6.93 | model |
-| converter offset before trim, comparator mismatch and reset pedestal: mean of 30 samples (LSB) | | -0.024 | 0.021 | -0.099 | schematic with the DAC core's pedestal |
-| converter offset before trim: sigma of 30 samples (LSB) | at most 0.5 | 0.359 | 0.369 | 0.353 | schematic with the DAC core's pedestal |
-| offset of the transfer without mismatch (LSB) | | -0.000 | 0.002 | 0.005 | model |
+| converter offset before trim, comparator mismatch and reset pedestal: mean of 30 samples (LSB), `signoff sim` on commit 7312550 | | -0.038 | -0.037 | -0.039 | schematic with the DAC core's reset group |
+| converter offset before trim: sigma of 30 samples (LSB), same runs | at most 0.5 | 0.352 | 0.363 | 0.346 | schematic with the DAC core's reset group |
+| offset of the transfer without mismatch (LSB), `signoff sim --samples 0` on commit 9366814 | | 0.000 | -0.009 | 0.007 | model |
 | gain error of the transfer (%) | | -0.036 | -0.035 | -0.039 | model |
 | comparator input noise, estimate from .noise without the latch's own noise (mV rms) | | 0.362 | 0.349 | 0.386 | schematic |
 | the same referred to vin (LSB rms) | | 0.045 | 0.042 | 0.049 | schematic |
@@ -117,10 +119,11 @@ block runs of the same corner and sample on the extracted DAC.
 
 Offset is given before trim. The offset bench decides with the DAC core's reset group on the top
 plate, so its figure holds the reset pedestal as well as the comparator's mismatch, and it is the
-converter's offset, not the comparator's alone. Its sigma of about 0.36 LSB (3.4 mV) is the spread
+converter's offset, not the comparator's alone. Its sigma of about 0.35 LSB (3.3 mV) is the spread
 that a part shows, because the converter has no trim. Over the 30 samples at each corner it ranged
-from -1.02 to +0.68 LSB (the same samples as in earlier runs: the offset bench holds the DAC
-core's reset group from its schematic). The offset of the transfer without mismatch (model) is the same quantity
+from -0.94 to +0.61 LSB. The offset bench decides with its own copy of the DAC core's reset group,
+which in the sign-off run above still held the first drawing's 2.1 um dummy and wiring; the offset
+rows come from runs of the corrected deck, named in each row. The offset of the transfer without mismatch (model) is the same quantity
 at the nominal part: the model takes the pedestal from the weights deck and the comparator's share
 as the offset bench's figure less that pedestal, so the pedestal is counted once. It is under
 0.1 LSB. A positive offset reads high.
@@ -162,7 +165,7 @@ above. Each says in its title that it is generated and from which run.
 
 ![DNL and INL of the worst sample at ss](datasheet_linearity.png)
 
-DNL and INL against code for the sample at ss with the largest DNL (sample 34 of 40, model). The
+DNL and INL against code for the sample at ss with the largest DNL (sample 28 of 40, model). The
 step at the MSB (codes 63 to 64) is the largest.
 
 ![Spectrum of the near-Nyquist sine](datasheet_spectrum.png)
