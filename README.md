@@ -83,7 +83,10 @@ fails the model's DNL row at every corner. The register that keeps every trial b
 
 Both blocks of the split DAC are drawn (`make layout`), each from explicit tables in one Magic
 script with the kit's generators, and every bench of `signoff/datsplice.toml` simulates their
-extractions. The areas are those that `signoff run` records from the GDS.
+extractions. The areas are those that `signoff run` records from the GDS. `make layout` deletes
+the old GDS and LEF before each drawing, and each script exits non-zero on any error, since Magic
+itself exits 0 after an error in a script; `tests/test_layout.tcl` breaks a table in a copy of the
+cdac script (`tests/cases/cdac_band_typo.patch`) and checks that make fails and leaves no GDS.
 
 The DAC core (`layout/cdac.tcl`) measures 44.01 by 50.21 um, 2216 um2 (3317 um2 in its first
 drawing), for the 6 by 6 array of 4 by 4 um MIM units with its dummy ring and, in one strip under
@@ -117,7 +120,7 @@ which the sign-off run above still held with the first drawing's 2.1 um dummy; i
 redrawn core's 0.7 um dummy and wiring, and a test reads its devices against the cdac netlist
 (design note "The offset bench kept the first drawing's reset group"). The offset figures here come
 from `signoff sim` on that deck: the offset rows above (commit 7312550) and the model's block runs
-without mismatch (`signoff sim signoff/datsplice.toml model --samples 0`, commit 9366814). Without
+without mismatch (`signoff sim signoff/datsplice.toml model --samples 0`, commit 42bc8b9). Without
 mismatch the offset bench reads -0.003, -0.010 and +0.003 LSB at tt, ss and ff, and the weights deck
 on the extracted DAC puts the DAC's own share (the reset pedestal that the 0.7 um dummy switch
 leaves) at +0.001, +0.004 and -0.002 LSB. The model takes the comparator's share as the offset

@@ -99,7 +99,7 @@ block runs of the same corner and sample on the extracted DAC.
 | ENOB (bits) | | 6.93 | 6.90 | 6.93 | model |
 | converter offset before trim, comparator mismatch and reset pedestal: mean of 30 samples (LSB), `signoff sim` on commit 7312550 | | -0.038 | -0.037 | -0.039 | schematic with the DAC core's reset group |
 | converter offset before trim: sigma of 30 samples (LSB), same runs | at most 0.5 | 0.352 | 0.363 | 0.346 | schematic with the DAC core's reset group |
-| offset of the transfer without mismatch (LSB), `signoff sim --samples 0` on commit 9366814 | | 0.000 | -0.009 | 0.007 | model |
+| offset of the transfer without mismatch (LSB), `signoff sim --samples 0` on commit 42bc8b9 | | 0.000 | -0.009 | 0.007 | model |
 | gain error of the transfer (%) | | -0.036 | -0.035 | -0.039 | model |
 | comparator input noise, estimate from .noise without the latch's own noise (mV rms) | | 0.362 | 0.349 | 0.386 | schematic |
 | the same referred to vin (LSB rms) | | 0.045 | 0.042 | 0.049 | schematic |
