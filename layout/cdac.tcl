@@ -5,16 +5,7 @@ edit
 snap internal
 
 # DRAWING PRIMITIVES
-# um to Magic's internal 5 nm grid
-proc grid {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
 proc hline {layer y x1 x2 width} {
     set half [expr {$width / 2.0}]
@@ -24,36 +15,6 @@ proc hline {layer y x1 x2 width} {
 proc vline {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# Vias are painted after all wires, because painting a metal over a contact can erase it
-set vias {}
-
-proc via {layer x y} {
-    lappend ::vias [list $layer $x $y]
-}
-
-proc draw_vias {} {
-    foreach item $::vias {
-        lassign $item layer x y
-        switch $layer {
-            via1 {
-                rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            via2 {
-                rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-                rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
-            via3 {
-                rect m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-                rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-        }
-    }
 }
 
 proc tap_strip {diff contact x1 x2 y} {

@@ -4,47 +4,10 @@ cellname rename (UNNAMED) rstring
 edit
 snap internal
 
-# um to Magic's internal 5 nm grid
-proc grid {value} {
-    return [expr {int(round($value * 200.0))}]
-}
+source [file join [file dirname [info script]] primitives.tcl]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Vias are painted after all wires, because painting a metal over a contact can erase it.
-# A gate contact takes via1_wide, whose longer metal ends lie along the rows.
-set vias {}
-
-proc via {layer x y} {
-    lappend ::vias [list $layer $x $y]
-}
-
-proc draw_vias {} {
-    foreach item $::vias {
-        lassign $item layer x y
-        switch $layer {
-            via1 {
-                rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            via1_wide {
-                rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            mcon {
-                rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-                rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            }
-        }
-    }
-}
+# A gate contact takes via1_wide, whose longer metal ends lie along the rows; other vias on
+# metal1 to metal2 are via1_tall.
 
 proc vline {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
@@ -94,8 +57,8 @@ foreach {end left} {
 vline m1 [column_x 0] [expr {$string_bottom + 0.03}] [expr {$string_top - 0.03}] 0.3
 set link_y [expr {$string_bottom + 0.6}]
 hline m2 $link_y [expr {[column_x 0] - 0.13}] [expr {[column_x 9] + 0.13}] 0.3
-via via1 [column_x 0] $link_y
-via via1 [column_x 9] $link_y
+via via1_tall [column_x 0] $link_y
+via via1_tall [column_x 9] $link_y
 
 # vref leaves the bottom head of segment 8 downwards
 set cell_bottom [expr {$string_bottom - 0.6}]
@@ -193,12 +156,12 @@ proc slice {k} {
     set n_middle [expr {($n_bottom_tg + $n_top) / 2}]
     set p_middle [expr {($p_bottom + $p_top_tg) / 2}]
     foreach dx {-0.27 0.27} {
-        svia via1 [expr {$tg + $dx}] $n_middle
-        svia via1 [expr {$tg + $dx}] $p_middle
+        svia via1_tall [expr {$tg + $dx}] $n_middle
+        svia via1_tall [expr {$tg + $dx}] $p_middle
     }
     if {$k == 0} {
         srect m2 [expr {$tg - 0.4}] 0 [expr {$tg - 0.14}] $p_middle
-        svia via1 [expr {$tg - 0.27}] 0
+        svia via1_tall [expr {$tg - 0.27}] 0
     } else {
         srect m2 [expr {$tg - 0.4}] $n_middle [expr {$tg - 0.14}] $p_middle
     }
@@ -258,11 +221,11 @@ for {set rail 0} {$rail <= 8} {incr rail} {
         tap_strip psd psc [expr {$slice_left + 0.25}] [expr {$slice_right - 0.25}] $y
         set left [expr {$rail == 0 || $rail == 8 ? [column_x 9] : $slice_left}]
         hline m1 $y $left $slice_right 0.48
-        via via1 $vss_x $y
+        via via1_tall $vss_x $y
     } else {
         tap_strip nsd nsc [expr {$slice_left + 0.25}] [expr {$slice_right - 0.25}] $y
         hline m1 $y $slice_left $slice_right 0.48
-        via via1 $vdda_x $y
+        via via1_tall $vdda_x $y
         rect nwell $slice_left [expr {$y - $slice_height + $nwell_u}] $slice_right [expr {$y + $slice_height - $nwell_u}]
     }
 }
@@ -286,7 +249,7 @@ foreach {tap end} {1 top 2 bottom 3 top 4 bottom 5 top 6 bottom 7 top} {
     } else {
         vline m1 $x [expr {$string_bottom + 0.03}] [expr {$y + 0.16}] 0.3
     }
-    via via1 $x $y
+    via via1_tall $x $y
     hline m2 $y [expr {$x - 0.13}] [expr {$tg - 0.14}] 0.3
 }
 

@@ -1,0 +1,47 @@
+# Drawing primitives shared by the layout scripts (cdac.tcl and rstring.tcl), which source this
+# file inside their error catch. Coordinates are in um.
+
+# um to Magic's internal 5 nm grid
+proc grid {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Vias are queued and painted after all wires, because painting a metal over a contact can erase
+# it. Each kind gives, for each layer it paints, the half width across x and the half height
+# across y of that layer's rectangle around the via's centre.
+#   mcon        li to metal1
+#   via1        metal1 along y, metal2 along x, for a track that turns
+#   via1_tall   metal1 and metal2 both along y
+#   via1_wide   metal1 and metal2 both along x, on a gate contact whose ends lie along the row
+#   via2, via3  metal2 to metal3, metal3 to metal4
+array set via_shapes {
+    mcon      {li 0.085 0.085  m1 0.145 0.145  mcon 0.085 0.085}
+    via1      {m1 0.13 0.16  m2 0.16 0.13  via1 0.13 0.13}
+    via1_tall {m1 0.13 0.16  m2 0.13 0.16  via1 0.13 0.13}
+    via1_wide {m1 0.16 0.13  m2 0.16 0.13  via1 0.13 0.13}
+    via2      {m2 0.14 0.185  m3 0.165 0.165  via2 0.14 0.14}
+    via3      {m3 0.19 0.16  m4 0.165 0.165  via3 0.16 0.16}
+}
+set vias {}
+
+proc via {kind x y} {
+    if {![info exists ::via_shapes($kind)]} {
+        error "no via kind $kind"
+    }
+    lappend ::vias [list $kind $x $y]
+}
+
+proc draw_vias {} {
+    foreach item $::vias {
+        lassign $item kind x y
+        foreach {layer half_x half_y} $::via_shapes($kind) {
+            rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+        }
+    }
+}
