@@ -82,7 +82,8 @@ fails the model's DNL row at every corner. The register that keeps every trial b
 (`tests/faults/logic_keeps_trial.patch`) fails the register bench.
 
 Both blocks of the split DAC are drawn (`make layout`), each from explicit tables in one Magic
-script with the kit's generators, and every bench of `signoff/datsplice.toml` simulates their
+script with the kit's generators (the two share their grid, rectangle and via primitives in
+`layout/primitives.tcl`), and every bench of `signoff/datsplice.toml` simulates their
 extractions. The areas are those that `signoff run` records from the GDS. `make layout` deletes
 the old GDS and LEF before each drawing, and each script exits non-zero on any error, since Magic
 itself exits 0 after an error in a script; `tests/test_layout.tcl` breaks a table in a copy of the
