@@ -153,7 +153,7 @@ Two checks see the model itself, since the 16 inputs sit at code centres and a m
 code only beyond 0.5 LSB. The agree bench compares the model's top-plate residue with the
 transistors' at every latch instant within 4 LSB of vcm, for decisions of the same trial code,
 referred to vin (`scripts/residue.tcl`), and the project's row agree_residue holds it within
-0.25 LSB. The model on its ideal parameters reads 0.665 LSB there at tt, while its codes still
+0.25 LSB. The model on its ideal parameters reads 0.587 LSB there at tt, while its codes still
 agree (`make agree-ideal`, `doc/records/agree-ideal-tt.txt`). At ss the worst of 0.141 LSB falls on
 the input that follows a full-scale step (code 127 after code 0), where the transistors' top plate
 is about 1 mV higher than
