@@ -12,16 +12,9 @@ proc hline {layer y x1 x2 width} {
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc tap_strip {diff contact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+# A tap strip with its own metal1 rail over the contacts
+proc tap_rail {diff contact x1 x2 y} {
+    tap_strip $diff $contact $x1 $x2 $y
     rect m1 [expr {$x1 + 0.06}] [expr {$y - 0.165}] [expr {$x2 - 0.06}] [expr {$y + 0.165}]
 }
 
@@ -527,13 +520,13 @@ foreach bit {6 5 4 3} {
 set row_left -1.4
 set row_right [expr {[get Msampletp right] + 0.1}]
 rect nwell [expr {$row_left - 0.2}] $nwell_bottom [expr {$row_right + 0.3}] $nwell_top
-tap_strip nsd nsc $row_left $row_right $ntap_y
-tap_strip psd psc [expr {$row_left - 0.3}] $row_right $ptap_y
+tap_rail nsd nsc $row_left $row_right $ntap_y
+tap_rail psd psc [expr {$row_left - 0.3}] $row_right $ptap_y
 
 # substrate tap beside the reset switch, tied up to the frame
 set reset_tap_x 4.5
 set reset_tap_y -2.4
-tap_strip psd psc [expr {$reset_tap_x - 0.7}] [expr {$reset_tap_x + 0.7}] $reset_tap_y
+tap_rail psd psc [expr {$reset_tap_x - 0.7}] [expr {$reset_tap_x + 0.7}] $reset_tap_y
 via via1 $reset_tap_x $reset_tap_y
 via via2 $reset_tap_x $reset_tap_y
 vline m3 $reset_tap_x $reset_tap_y [expr {$frame_bottom + 0.3}] 0.4

@@ -12,6 +12,20 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A wire of the given width centred on x, from y1 to y2
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# A row of diffusion taps from x1 to x2 centred on y, contacted up to li and mcon
+proc tap_strip {diff contact x1 x2 y} {
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
+
 # Vias are queued and painted after all wires, because painting a metal over a contact can erase
 # it. Each kind gives, for each layer it paints, the half width across x and the half height
 # across y of that layer's rectangle around the via's centre.

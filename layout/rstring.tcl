@@ -9,11 +9,6 @@ source [file join [file dirname [info script]] primitives.tcl]
 # A gate contact takes via1_wide, whose longer metal ends lie along the rows; other vias on
 # metal1 to metal2 are via1_tall.
 
-proc vline {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
 proc hline {layer y x1 x2 width} {
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -209,12 +204,6 @@ for {set k 0} {$k < 8} {incr k} {
 }
 
 # Rails, each over a tap strip: vss with substrate taps on even rails, vdda with well taps on odd
-proc tap_strip {diff contact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.04}] [expr {$y - 0.165}] [expr {$x2 - 0.04}] [expr {$y + 0.165}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-}
 for {set rail 0} {$rail <= 8} {incr rail} {
     set y [rail_y $rail]
     if {$rail % 2 == 0} {
