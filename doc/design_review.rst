@@ -239,7 +239,7 @@ the noise row, and the last row was found while the redrawn core was landed.
        datsplice.toml simulates the extracted string.
      - ``signoff run signoff/rstring.toml`` in the sign-off run below: SIGNOFF PASS, no DRC error,
        72 devices and 13 ports matched by LVS, a LEF view, and string_settle 0.093, 0.452 and
-       0.024 mV at tt, ss and ff on the extraction; 18.70 by 43.46 um, 829 um2. The datsplice
+       0.024 mV at tt, ss and ff on the extraction; 18.99 by 43.66 um, 829 um2. The datsplice
        run's notes list no rstring among the blocks simulated without a layout.
    * - The track deck held b6 and tap 0 through conversion, so its 0 to 1.2 V step moved 8 of the
        16 units. It read 0.568 mV at ss where the converter's own step leaves about 0.75 mV before
@@ -303,7 +303,7 @@ the noise row, and the last row was found while the redrawn core was landed.
      - ``layout/cdac.tcl`` places from its plan, track, band and slice tables, with the switch
        slices under the array in bit order, the crossing buses in one 3.3 um band and the widest
        switches folded. ``signoff run signoff/cdac.toml`` in the sign-off run below: SIGNOFF PASS,
-       44.01 by 50.21 um, 2216 um2 (3317 um2 before), the rewritten unit swap caught by LVS,
+       44.04 by 50.33 um, 2216 um2 (3317 um2 before), the rewritten unit swap caught by LVS,
        a LEF view, and cdac_settle 0.102, 0.475 and 0.119 mV at tt, ss and ff.
    * - The top plate runs 53 um down the cell edge in metal4 to a corner port, unshielded, with
        about 4 fF to the substrate on that run.

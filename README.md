@@ -89,8 +89,8 @@ the old GDS and LEF before each drawing, and each script exits non-zero on any e
 itself exits 0 after an error in a script; `tests/test_layout.tcl` breaks a table in a copy of the
 cdac script (`tests/cases/cdac_band_typo.patch`) and checks that make fails and leaves no GDS.
 
-The DAC core (`layout/cdac.tcl`) measures 44.01 by 50.21 um, 2216 um2 (3317 um2 in its first
-drawing), for the 6 by 6 array of 4 by 4 um MIM units with its dummy ring and, in one strip under
+The DAC core (`layout/cdac.tcl`) measures 44.04 by 50.33 um over its GDS, 2216 um2 (3317 um2
+in its first drawing), for the 6 by 6 array of 4 by 4 um MIM units with its dummy ring and, in one strip under
 the array in bit order, the bit switches (the widest folded into fingers), the sampling gates and
 the top-plate reset. The buses that cross the core run in one 3.3 um band under the array, and the
 top plate leaves the array between two dummies with vss on both sides, straight down to the reset
@@ -103,7 +103,7 @@ by LVS.
 
 ![DAC core layout](doc/cdac_layout.png)
 
-The string subDAC (`layout/rstring.tcl`) measures 18.70 by 43.46 um, 829 um2: eight res_high_po
+The string subDAC (`layout/rstring.tcl`) measures 18.99 by 43.66 um over its GDS, 829 um2: eight res_high_po
 segments of 0.69 by 38.7 um in one row, all upright, with a dummy segment of the same size at each
 end, and beside the taps eight mux slices stacked from tap 0, each a transmission gate, its inverter
 and a nand of sel and cnv.

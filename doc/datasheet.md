@@ -143,13 +143,14 @@ and 0.113 ns over ff_100C_1v95 and ff_n40C_1v95. The port budgets count from the
 clock arrival. Its Icarus bench finds no failure in 492 conversions around the ideal model, and
 the reset test finds no unknown output after the synchroniser releases.
 
-The split DAC is drawn in two blocks, each extracted in every bench of the converter. The areas
-are those that `signoff run` records from the GDS, in the same CI run.
+The split DAC is drawn in two blocks, each extracted in every bench of the converter. The sizes and
+areas are the bounding boxes of the GDS, whose areas `signoff run` records in the same CI run
+(the LEF abstracts give 44.01 by 50.21 um and 18.70 by 43.46 um).
 
 | block | size (um) | area (um2) | contents |
 |---|---|---|---|
-| cdac, the DAC core | 44.01 by 50.21 | 2216 | 6 by 6 MIM array with dummy ring, bit switches, sampling gates, top-plate reset |
-| rstring, the string subDAC | 18.70 by 43.46 | 829 | 8 res_high_po segments with end dummies, 8:1 mux with cnv gating |
+| cdac, the DAC core | 44.04 by 50.33 | 2216 | 6 by 6 MIM array with dummy ring, bit switches, sampling gates, top-plate reset |
+| rstring, the string subDAC | 18.99 by 43.66 | 829 | 8 res_high_po segments with end dummies, 8:1 mux with cnv gating |
 | split DAC | | 3045 | |
 
 `signoff run signoff/cdac.toml` and `signoff run signoff/rstring.toml` find no DRC error and an
