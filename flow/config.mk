@@ -19,10 +19,13 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
-# With a 2 um margin the met3 pins on the right edge met the via stack of the PDN's last met4
-# stripe, and the detailed router spent 21 iterations on it. 5 um keeps them apart.
-export CORE_MARGIN = 5
+# The die budget is under 2000 um2. At 60 % the die is 42.8 by 42.8 um, and the cells after
+# repair fill about 60 % of it and 75 % of the core.
+export CORE_UTILIZATION = 60
+# At 30 % on a larger die, a 2 um margin let the met3 pins on the right edge meet the via stack
+# of the PDN's last met4 stripe, and the detailed router spent 21 iterations on it. On this die
+# it routes in three.
+export CORE_MARGIN = 2
 
 # PORT BUFFERS
 # Left to itself, buffer_ports picks clkdlybuf4s15_1, which alone takes 0.4 ns of the 2 ns switch budget

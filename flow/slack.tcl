@@ -126,7 +126,7 @@ foreach {corner names} $corners {
 }
 unset ::env(SLACK_LIBERTY)
 
-# ANTENNAS
+# ANTENNAS AND AREA
 if {[catch {
   read_db $results/6_final.odb
   set antennas [check_antennas]
@@ -136,7 +136,24 @@ if {[catch {
 if {![string is integer -strict $antennas]} {
   fail "antenna check returned $antennas"
 }
+set block [ord::get_db_block]
+set micron [expr {double([$block getDbUnitsPerMicron])}]
+set die [$block getDieArea]
+set die_area [expr {[$die dx] * [$die dy] / $micron / $micron}]
+set cell_area 0.0
+foreach instance [$block getInsts] {
+  set master [$instance getMaster]
+  if {[$master isFiller]} {
+    continue
+  }
+  set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / $micron / $micron}]
+}
+if {$die_area <= 0 || $cell_area <= 0} {
+  fail "no die or no cells in $results/6_final.odb"
+}
 
 puts [format "slow_slack_ns = %.4f" [tcl::mathfunc::min {*}[dict get $figures slow]]]
 puts [format "fast_slack_ns = %.4f" [tcl::mathfunc::min {*}[dict get $figures fast]]]
 puts "violations = [expr {$drc + $antennas}]"
+puts [format "die_area_um2 = %.1f" $die_area]
+puts [format "cell_area_um2 = %.1f" $cell_area]

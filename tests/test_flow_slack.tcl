@@ -85,6 +85,13 @@ test garbled_drc {a line of the route report that is not understood stops the sc
   list $code [dict exists $figures violations] [dict exists $figures slow_slack_ns]
 } -result {1 0 0}
 
+# AREA
+# A 30 by 30 um die holding one dfrtp_1 of 9.2 by 2.72 um
+test area {the die and the cells of the routed pair} -body {
+  lassign [slack flow_slack_setup.sdc flow_route_drc_clean.rpt] code figures
+  list $code [dict get $figures die_area_um2] [dict get $figures cell_area_um2]
+} -result {0 900.0 25.0}
+
 test missing_drc {a missing route report stops the script} -body {
   lassign [slack flow_slack_setup.sdc flow_route_drc_none.rpt] code figures
   list $code [dict size $figures]
