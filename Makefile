@@ -5,7 +5,7 @@ CELLS := cdac rstring bias preamp latch phases
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cells logic layout convert test clean crossings weights-mismatch trial-copy agree-ideal datasheet flow flow-plot
+.PHONY: all cells logic layout convert test clean crossings weights-mismatch trial-copy agree-ideal datasheet flow flow-plot comparator-schematic
 all: cells logic layout
 
 # SCHEMATICS
@@ -48,7 +48,7 @@ flow-plot:
 # LAYOUT
 # Magic exits 0 after an error in its script, so every drawing script exits 1 on its own error,
 # and the old GDS and LEF go first so that a failed drawing never leaves an old one behind.
-LAYOUTS := cdac rstring
+LAYOUTS := cdac rstring bias preamp latch phases
 LAYOUT_GDS := $(LAYOUTS:%=build/layout/%.gds)
 layout: $(LAYOUT_GDS)
 
@@ -80,6 +80,22 @@ weights-mismatch: all
 	  echo "Command: $(WEIGHTS_MISMATCH) (schematic unless the cdac has its layout key)."; \
 	  echo; grep -E '^(weights|row)' build/weights-mismatch.log; } > doc/records/weights-mismatch-ss.txt
 	@grep -q 'weights ss mismatch:' doc/records/weights-mismatch-ss.txt
+
+# COMPARATOR ON ITS SCHEMATIC
+# The comparator row of datsplice.toml is measured on the extracted cells; this keeps the same
+# bench on the schematics of bias, preamp and latch at the three corners, for comparison.
+comparator-schematic: all
+	@mkdir -p doc/records
+	for corner in tt ss ff; do \
+		signoff sim signoff/datsplice.toml comparator --corner $$corner --schematic \
+			--out build/comparator-schematic-$$corner > build/comparator-schematic-$$corner.log 2>&1 || \
+			{ cat build/comparator-schematic-$$corner.log; exit 1; }; \
+	done
+	{ echo "Written by make comparator-schematic on $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD 2>/dev/null || echo ', with uncommitted changes')."; \
+	  echo "Command: signoff sim signoff/datsplice.toml comparator --corner CORNER --schematic (every cell on its schematic)."; \
+	  for corner in tt ss ff; do echo; grep -E '^(comparator|row)' build/comparator-schematic-$$corner.log; done; } \
+		> doc/records/comparator-schematic.txt
+	@test $$(grep -c '^row comparator' doc/records/comparator-schematic.txt) -eq 3
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges

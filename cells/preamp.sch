@@ -127,7 +127,7 @@ N 520 -240 520 -210 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -180 0 0 {name=MI1
 W=40
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +141,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -180 0 1 {name=MI2
 W=40
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -167,7 +167,7 @@ N 520 -150 520 -30 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=ML1
 W=5
 L=3
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,7 +181,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8.sym} 540 0 0 1 {name=ML2
 W=5
 L=3
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,5 +1,5 @@
 set config crossings/crossings.toml
-set benches {comparator dac_settle track startup phases weights}
+set benches {comparator dac_settle track startup phases weights sampling}
 set output doc/crossings.md
 
 proc fail {message} {
