@@ -268,6 +268,24 @@ hline m2 $on_y [expr {-4.67 - 0.16}] [expr {$buffer_in + 0.16}] 0.26
 # tail switch
 hline m2 $lclk_y -6.07 6.07 0.26
 via via2 0 $lclk_y
+
+# The output tracks lie between two shields in metal2, each 0.95 um from its nearer track, so
+# that out_p and out_n see the same wiring: vdda above, held by the four core source strips,
+# and vss below, held by the dummies' drops to the vss rail. With lclk as the upper track's
+# neighbour, out_p took 0.45 fF more from lclk than out_n, and the kick at the clock edge gave
+# the extracted comparator -2.4 mV of offset at tt; with the upper shield alone, out_p took
+# 0.73 fF more to vdda, for -1.2 mV.
+set shield_y [expr {$op_y + 0.95}]
+hline m2 $shield_y -6.07 6.07 0.26
+foreach {name k} {MP1a 1 MP2a 1 MP1b 0 MP2b 0} {
+    via via1_tall [strip $name $k] $shield_y
+}
+set low_shield_y [expr {$on_y - 0.95}]
+hline m2 $low_shield_y -6.07 6.07 0.26
+foreach side {-1 1} {
+    vline m1 [expr {$side * $vss_drop}] 8.4 [expr {$low_shield_y + 0.16}] 0.3
+    via via1_tall [expr {$side * $vss_drop}] $low_shield_y
+}
 vline m3 0 2.9 $cell_top 0.3
 
 # LOGIC
