@@ -1,4 +1,4 @@
-* Datsplice converter, leaves joined with estimated wire loads
+* Datsplice converter, leaves joined with estimated loads on the wires between blocks
 .subckt datsplice vdda vddd vss vref vcm vin clk rst_n d6 d5 d4 d3 d2 d1 d0 valid
 
 * SIGNAL PATH
@@ -15,16 +15,16 @@ xlogic clk rst_n cmp trk b6 b5 b4 b3 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um for met2 or met3 over field, with the lengths of a floor plan
-* that puts the DAC core beside the preamplifier and the register under both. The wiring
-* inside the DAC core and the string comes from their extractions.
+* that puts the DAC core beside the preamplifier and the register under both. Every analog
+* block is drawn, so the wiring inside the DAC core, the string, the bias, the preamplifier,
+* the latch and the phases comes from their extractions; the bias, preamplifier and latch
+* abut, so vbp, outp and outn carry no estimate. What stays is the wiring between blocks,
+* until the converter is drawn as one macro.
 * top: 60 um from the array's centre to the preamplifier gates
 cw_top top vss 6f
 * bt: 40 um from the string mux to the termination unit
 cw_bt bt vss 4f
-* vbp, preamplifier outputs and cmp: 20 um each, inside the comparator
-cw_vbp vbp vss 2f
-cw_outp outp vss 2f
-cw_outn outn vss 2f
+* cmp: 20 um from the latch to the register
 cw_cmp cmp vss 2f
 * bit lines, 20 um from the register to the DAC drivers
 cw_b6 b6 vss 2f
@@ -45,7 +45,7 @@ cw_rst_top rst_top vss 4f
 cw_smp smp vss 4f
 cw_smp_b smp_b vss 4f
 cw_cnv cnv vss 4f
-* latch clock and trk, 20 um each
+* latch clock and trk, 20 um each from the phases to the latch and the register
 cw_lclk lclk vss 2f
 cw_trk trk vss 2f
 .ends datsplice
