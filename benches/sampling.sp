@@ -31,17 +31,22 @@ rinput input_source vin 1k
 * Every bottom plate sits at the far rail before each step: all on vss through the conversion
 * from 50 ns before the rising step, all on vref through the one from 130 ns before the
 * falling step. The register's MSB trial is loaded 0.3 ns after each edge that starts track.
+* The register changes no bit line at the edge that ends track: its first decision comes a
+* clock later. The far-rail levels are therefore loaded 20.3 ns into each conversion, where
+* the register's later edges would load them, and not at the sampling instant. Loaded 0.3 ns
+* after the edge that ends track, they kicked the bottom plates by 2 mV through the switch
+* drivers just before rst_top fell, which the converter never does.
 * The string is not part of this bench, so a kit transmission gate on cnv, as in the string
 * mux, puts the termination plate on the same rail.
-vb6 b6_in 0 pwl(0 {vddd} 50.3n {vddd} 50.5n 0 90.3n 0 90.5n {vddd})
-vb5 b5_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
-vb4 b4_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
-vb3 b3_in 0 pwl(0 0 130.3n 0 130.5n {vddd} 170.3n {vddd} 170.5n 0)
+vb6 b6_in 0 pwl(0 {vddd} 70.3n {vddd} 70.5n 0 90.3n 0 90.5n {vddd})
+vb5 b5_in 0 pwl(0 0 150.3n 0 150.5n {vddd} 170.3n {vddd} 170.5n 0)
+vb4 b4_in 0 pwl(0 0 150.3n 0 150.5n {vddd} 170.3n {vddd} 170.5n 0)
+vb3 b3_in 0 pwl(0 0 150.3n 0 150.5n {vddd} 170.3n {vddd} 170.5n 0)
 xdrive6 b6_in 0 0 vddd vddd b6 sky130_fd_sc_hd__buf_2
 xdrive5 b5_in 0 0 vddd vddd b5 sky130_fd_sc_hd__buf_2
 xdrive4 b4_in 0 0 vddd vddd b4 sky130_fd_sc_hd__buf_2
 xdrive3 b3_in 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2
-vterm term_source 0 pwl(0 0 130.3n 0 130.5n {vref} 170.3n {vref} 170.5n 0)
+vterm term_source 0 pwl(0 0 150.3n 0 150.5n {vref} 170.3n {vref} 170.5n 0)
 rterm term_source term 50
 xinvert cnv 0 0 vdda vdda cnv_b sky130_fd_sc_hd__inv_1
 xtermn term cnv bt 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,12 +60,12 @@ xdac top vin vref vcm bt b6 b5 b4 b3 rst_top smp smp_b cnv vdda 0 cdac
 * The pair and its diode loads give the top plate its gate load and Miller gain. A 70 kOhm
 * tail from vdda stands in for the 10 uA mirror.
 rtail vdda tail 70k
-xinputp outp top tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4
-+ ad=5.8 as=8.7 pd=41.16 ps=61.74
-xinputn outn vcm tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4
-+ ad=5.8 as=8.7 pd=41.16 ps=61.74
-xloadp outp outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xloadn outn outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xinputp outp top tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
+xinputn outn vcm tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
+xloadp outp outp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+xloadn outn outn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=3 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 
 * WIRE ESTIMATES BETWEEN BLOCKS
 * lclk also carries the gates of the latch's tail and precharge devices, about 4 fF.
