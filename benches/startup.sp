@@ -16,6 +16,10 @@ xpreamp vcm vcm outp outn vbp vdda_preamp 0 preamp
 * LATCH AS LOAD
 xlatch outp outn 0 cmp vdda 0 latch
 
+* Gear integration: with the extracted bias and preamplifier, trapezoidal steps of 10 ns rang
+* point to point in i(vtail) by 2.3 % at ss, a numerical ringing that never settles to 5 %.
+.options method=gear
+
 * A constant-gm loop stuck at zero current must not pass, so settle_us is only measured when the
 * final tail current lies within 5 to 20 uA. The live circuit gives 7.8 to 14 uA over the corners.
 .control
