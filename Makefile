@@ -64,10 +64,16 @@ FORCE:
 .PHONY: layout-plot
 layout-plot: layout layout/plot.tcl
 	command -v xvfb-run >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y xvfb xauth; }
-	for cell in $(LAYOUTS); do \
+	for cell in cdac rstring; do \
 		(cd build/layout && CELL=$$cell xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) ../../layout/plot.tcl </dev/null) || exit 1; \
 		convert build/layout/$$cell.pnm -resize 640x -colors 64 doc/$${cell}_layout.png || exit 1; \
 	done
+	# the comparator's three cells side by side at one scale, bias, preamp and latch
+	for cell in bias preamp latch; do \
+		(cd build/layout && CELL=$$cell PX_PER_UM=30 xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) ../../layout/plot.tcl </dev/null) || exit 1; \
+	done
+	convert build/layout/bias.pnm build/layout/preamp.pnm build/layout/latch.pnm -background white \
+		+append +repage -resize 900x -colors 64 doc/comparator_layout.png
 
 # MISMATCH RECORDS
 # Forty fixed-seed samples of the weights deck at ss, kept with the command that made them

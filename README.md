@@ -246,7 +246,7 @@ Other targets:
 
 ```
 make layout             # the GDS and LEF of the DAC core and the string (layout/cdac.tcl, layout/rstring.tcl), in build/layout
-make layout-plot        # doc/cdac_layout.png and doc/rstring_layout.png, Magic under Xvfb
+make layout-plot        # doc/cdac_layout.png, doc/rstring_layout.png and doc/comparator_layout.png, Magic under Xvfb
 make crossings          # each block's shortest bench at five crossings, into doc/crossings.md
 make weights-mismatch   # 40 mismatch samples of the weights deck at ss, into doc/records
 make schematics         # rewrites the cdac, rstring and phases sheets from their scripts
