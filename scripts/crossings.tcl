@@ -70,7 +70,12 @@ set commit [string trim [exec git rev-parse --short HEAD]]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set text "# Crossings\n\n"
 append text "Written by `make crossings` (scripts/crossings.tcl) on $date at commit $commit. "
-append text "Every figure comes from the schematic netlists of build/cells with the extracted DAC core (build/layout/cdac.gds), through "
+set drawn [regexp -all -inline {layout = "build/layout/([a-z_]+)\.gds"} [slurp $config]]
+set drawn [dict values $drawn]
+if {[llength $drawn] == 0} {
+    fail "no drawn block in $config"
+}
+append text "Every figure comes from the extractions of the drawn blocks [join $drawn {, }] (build/layout), with the register's gate netlist and the kit's cells, through "
 append text "`signoff sim $config` with the benches [join $benches {, }], one run a corner.\n\n"
 append text "| corner | process | supply (V) | temperature (C) | resistors and capacitors |\n"
 append text "|---|---|---|---|---|\n"
