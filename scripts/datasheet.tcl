@@ -112,7 +112,7 @@ plot '[file join $data spectrum.dat]' using (\$1*3.125/1024):2 with lines lw 1
 " transient "
 $style
 set output '[file join $output datasheet_transient.png]'
-set title \"Converter at tt with the DAC core and string extracted: track of 1.195 V after 0 V, and its conversion\\n$stamp\" font \",8\"
+set title \"Converter at tt with every analog block extracted: track of 1.195 V after 0 V, and its conversion\\n$stamp\" font \",8\"
 set xlabel 'time (ns)'
 set ylabel 'voltage (V)'
 set key top right

@@ -72,92 +72,104 @@ first track phase lasts until the synchroniser has released the register, two cl
 ## Results
 
 Every figure below comes from `signoff run signoff/datsplice.toml` in `.ci/run` on a clean clone
-of commit 9309d71 (SIGNOFF PASS, run beside the other four configurations, 1083 s for the whole of
-CI on 8 cores), unless its row says otherwise. The
-corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V,
-85 C, resistors and capacitors low). The source column says what was simulated. "Schematic" is the
-transistor netlist of the xschem sheets and the register's gate netlist. "Extracted DAC" means
-the converter with both drawn blocks of the split DAC, the DAC core (cdac) and the string subDAC
-(rstring), extracted from their Magic layouts and every other block from its schematic.
-"Extracted core" and "extracted string" are one block's extraction alone in its own bench
-(`signoff run signoff/cdac.toml` and `signoff run signoff/rstring.toml`, in the same CI run). "Model" is
-the real-number SystemVerilog model, whose weights, taps, offset, noise and sampling lag come from
-block runs of the same corner and sample on the extracted DAC.
+of commit ed967fa (SIGNOFF PASS, run beside the other four configurations, all SIGNOFF PASS, 1227 s
+for the whole of CI on 8 cores), unless its row says otherwise. The corners are tt (1.8 V, 27 C),
+ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors and capacitors
+low). The source column says what was simulated. Every analog block is drawn: "extracted" is the
+converter, or a bench of its blocks, with the DAC core, the string subDAC, the bias, the
+preamplifier, the latch and the phases extracted from their Magic layouts, the register's gate
+netlist and the kit's standard cells from their SPICE netlists, and estimated loads only on the
+wires between blocks. "Extracted core", "extracted string", "extracted comparator" and "extracted
+phases and core" are blocks' extractions in their own configurations (`signoff run
+signoff/cdac.toml`, `rstring.toml`, `comparator.toml` and `phases.toml`, in the same CI run).
+"Model" is the real-number SystemVerilog model, whose weights, taps, offset, noise and sampling lag
+come from block runs of the same corner and sample on the extracted blocks.
 
 | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| code error of the 16 stepped inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted DAC |
-| model codes against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted DAC |
-| model against transistor top-plate residue within 4 LSB of vcm (LSB) | at most 0.25 | 0.020 | 0.141 | 0.014 | model and extracted DAC |
-| DNL without mismatch (LSB) | at most 0.5 | 0.042 | 0.047 | 0.050 | model |
-| INL without mismatch (LSB) | | 0.038 | 0.080 | 0.038 | model |
+| code error of the 16 stepped inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted |
+| model codes against transistor codes, 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | model and extracted |
+| model against transistor top-plate residue within 4 LSB of vcm (LSB) | at most 0.25 | 0.020 | 0.158 | 0.010 | model and extracted |
+| DNL without mismatch (LSB) | at most 0.5 | 0.041 | 0.052 | 0.046 | model |
+| INL without mismatch (LSB) | | 0.038 | 0.085 | 0.036 | model |
 | DNL yield, 40 mismatch samples within 0.5 LSB | at least 0.95 | | 1.00 (40 of 40) | | model |
-| worst DNL of the 40 samples (LSB) | | | 0.116 | | model |
-| worst INL of the 40 samples (LSB) | at most 0.3 | | 0.120 | | model |
-| SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.50 | 43.27 | 43.45 | model |
-| SNDR over the 40 samples (dB) | | | 42.61 to 43.54 | | model |
-| ENOB (bits) | | 6.93 | 6.90 | 6.93 | model |
-| converter offset before trim, comparator mismatch and reset pedestal: mean of 30 samples (LSB), `signoff sim` on commit 7312550 | | -0.038 | -0.037 | -0.039 | schematic with the DAC core's reset group |
-| converter offset before trim: sigma of 30 samples (LSB), same runs | at most 0.5 | 0.352 | 0.363 | 0.346 | schematic with the DAC core's reset group |
-| offset of the transfer without mismatch (LSB), `signoff sim --samples 0` on commit 42bc8b9 | | 0.000 | -0.009 | 0.007 | model |
-| gain error of the transfer (%) | | -0.036 | -0.035 | -0.039 | model |
-| comparator input noise, estimate from .noise without the latch's own noise (mV rms) | | 0.362 | 0.349 | 0.386 | schematic |
-| the same referred to vin (LSB rms) | | 0.045 | 0.042 | 0.049 | schematic |
-| power, all supplies (uW) | at most 150 at tt | 66.3 | 51.4 | 93.6 | extracted DAC |
-| of which vdda (uW) | | 36.6 | 26.5 | 55.9 | extracted DAC |
-| of which vddd, the register (uW) | | 17.6 | 13.5 | 24.7 | extracted DAC |
-| of which vref (uW) | | 12.1 | 11.4 | 13.0 | extracted DAC |
-| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 2.82 | 4.19 | 1.95 | schematic |
-| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.209 | 0.564 | 0.157 | extracted DAC |
-| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.692 | 0.327 | extracted DAC |
-| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.002 | 0.640 | 0.001 | extracted DAC |
-| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.043 | 0.047 | 0.049 | extracted DAC |
-| top-plate divider alpha | at least 0.8 | 0.866 | 0.880 | 0.845 | extracted DAC |
+| worst DNL of the 40 samples (LSB) | | | 0.077 | | model |
+| worst INL of the 40 samples (LSB) | at most 0.3 | | 0.124 | | model |
+| SNDR, 1.553 MHz sine of 0.59 V amplitude (dB) | at least 41 | 43.54 | 43.23 | 43.51 | model |
+| SNDR over the 40 samples (dB) | | | 41.03 to 43.63 | | model |
+| ENOB (bits) | | 6.94 | 6.89 | 6.94 | model |
+| converter offset before trim, comparator mismatch and reset pedestal: mean of 30 samples (LSB) | | -0.026 | -0.025 | -0.026 | extracted |
+| converter offset before trim: sigma of 30 samples (LSB) | at most 0.5 | 0.400 | 0.417 | 0.394 | extracted |
+| offset of the transfer without mismatch (LSB) | | -0.024 | 0.012 | -0.018 | model |
+| gain error of the transfer (%) | | -0.036 | -0.036 | -0.041 | model |
+| comparator input noise, estimate from .noise without the latch's own noise (mV rms) | | 0.296 | 0.284 | 0.321 | extracted |
+| the same referred to vin (LSB rms) | | 0.037 | 0.035 | 0.042 | extracted |
+| power, all supplies (uW) | at most 150 at tt | 69.3 | 53.8 | 97.8 | extracted |
+| of which vdda (uW) | | 39.5 | 28.8 | 59.8 | extracted |
+| of which vddd, the register (uW) | | 17.6 | 13.5 | 25.0 | extracted |
+| of which vref (uW) | | 12.2 | 11.6 | 13.1 | extracted |
+| comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 3.62 | 5.56 | 2.61 | extracted |
+| DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.438 | 0.553 | 0.588 | extracted |
+| the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.677 | 0.583 | extracted |
+| sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.007 | 0.632 | 0.001 | extracted |
+| largest bit-weight or tap-step error (LSB) | at most 0.25 | 0.043 | 0.051 | 0.049 | extracted |
+| top-plate divider alpha | at least 0.8 | 0.847 | 0.863 | 0.822 | extracted |
+| rst_top to smp at the end of track (ns) | at least 0.3 | 0.724 | 1.109 | 0.544 | extracted |
+| smp and smp_b to cnv at the end of track (ns) | at least 0.2 | 0.480 | 0.680 | 0.393 | extracted |
+| bias start-up after the supply ramp (us) | at most 2 | 0.028 | 0.143 | 0 | extracted |
 | string subDAC alone: top-plate error 16 ns after the worst tap switch (mV) | at most 2.3 | 0.093 | 0.452 | 0.024 | extracted string |
 | DAC core alone: top-plate error after each step (mV) | at most 2.3 | 0.102 | 0.475 | 0.119 | extracted core |
-| bias start-up after the supply ramp (us) | at most 2 | 0.001 | 0.095 | 0 | schematic |
+| comparator alone: resolve time for 1 mV after 100 mV (ns) | at most 10 | 3.64 | 5.60 | 2.62 | extracted comparator |
+| phases with the DAC core: sampled value after a full-scale step, plates at the far rail (mV) | at most 2.3 | 0.055 | 0.565 | 0.006 | extracted phases and core |
 
 Offset is given before trim. The offset bench decides with the DAC core's reset group on the top
 plate, so its figure holds the reset pedestal as well as the comparator's mismatch, and it is the
-converter's offset, not the comparator's alone. Its sigma of about 0.35 LSB (3.3 mV) is the spread
+converter's offset, not the comparator's alone. Its sigma of about 0.40 LSB (3.8 mV) is the spread
 that a part shows, because the converter has no trim. Over the 30 samples at each corner it ranged
-from -0.94 to +0.61 LSB. The offset bench decides with its own copy of the DAC core's reset group,
-which in the sign-off run above still held the first drawing's 2.1 um dummy and wiring; the offset
-rows come from runs of the corrected deck, named in each row. The offset of the transfer without mismatch (model) is the same quantity
-at the nominal part: the model takes the pedestal from the weights deck and the comparator's share
-as the offset bench's figure less that pedestal, so the pedestal is counted once. It is under
-0.1 LSB. A positive offset reads high.
+from -1.04 to +0.68 LSB. On the comparator's schematics the same bench gives a sigma of 0.35 LSB at
+tt: the extraction gives each finger of the preamplifier as its own device, and the kit's mismatch
+for those fingers is wider. Without mismatch the drawn comparator adds under 0.03 LSB of offset
+(-0.28, +0.09 and -0.22 mV at tt, ss and ff, `signoff sim signoff/datsplice.toml offset --samples 0`
+on commit c494cb0). The offset of the transfer without mismatch (model) is the same quantity at the
+nominal part: the model takes the pedestal from the weights deck and the comparator's share as the
+offset bench's figure less that pedestal, so the pedestal is counted once. It is under 0.03 LSB.
+A positive offset reads high.
 
 The noise is an estimate from .noise of the preamplifier, with the StrongARM's inputs as its
 load: the output noise from 1 kHz to 100 GHz divided by the low-frequency gain. ngspice has no
 periodic noise analysis, so the latch's own noise and the sampled kT/C noise (about 0.12 mV rms
-on 16 units) are not in it. The preamplifier's gain of 1.2 to 1.4 hardly divides the latch's own
-noise. With the latch at 0.52 mV rms at its input, the true input noise is up to 1.59 times the
-estimate, worst at ss (0.56 mV rms over a gain of 1.20), and 1.50 and 1.37 times at tt and ff. The model adds the
-estimate, referred to vin, as Gaussian noise at each decision of the sine. It is about 0.05 LSB rms.
+on 16 units) are not in it. The preamplifier's gain of 1.29 to 1.46 hardly divides the latch's own
+noise. With the latch at 0.52 mV rms at its input, the true input noise is up to 1.74 times the
+estimate, worst at ss (0.49 mV rms over a gain of 1.29), and 1.63 and 1.49 times at tt and ff. The
+model adds the estimate, referred to vin, as Gaussian noise at each decision of the sine. It is
+about 0.04 LSB rms.
 
 The register (sar_logic) goes through the kit's stock OpenROAD flow on sky130hd at a 40 ns clock
-in the same run. It routes with no violation, on a die of 64.9 by 64.9 um with 1160 um2 of cells.
-With a 5 % derate its worst setup or hold slack is 0.134 ns over ss_n40C_1v60 and ss_100C_1v60
-and 0.113 ns over ff_100C_1v95 and ff_n40C_1v95. The port budgets count from the registers' mean
-clock arrival. Its Icarus bench finds no failure in 492 conversions around the ideal model, and
-the reset test finds no unknown output after the synchroniser releases.
+in the same run. It routes with no violation, on a die of 42.8 by 42.8 um (1831.8 um2, about 60 %
+utilisation). With a 5 % derate its worst setup or hold slack is 0.183 ns over ss_n40C_1v60 and
+ss_100C_1v60 and 0.120 ns over ff_100C_1v95 and ff_n40C_1v95. The port budgets count from the
+registers' mean clock arrival. Its Icarus bench finds no failure in 492 conversions around the
+ideal model, and the reset test finds no unknown output after the synchroniser releases.
 
-The split DAC is drawn in two blocks, each extracted in every bench of the converter. The sizes and
-areas are the bounding boxes of the GDS, whose areas `signoff run` records in the same CI run
-(the LEF abstracts give 44.01 by 50.21 um and 18.70 by 43.46 um).
+Every analog block is drawn, each extracted in every bench of the converter. The sizes and areas
+are the bounding boxes of the GDS, whose areas `signoff run` records in the same CI run. The blocks
+are not yet placed as one macro, so the wires between them carry estimated loads.
 
 | block | size (um) | area (um2) | contents |
 |---|---|---|---|
-| cdac, the DAC core | 44.04 by 50.33 | 2216 | 6 by 6 MIM array with dummy ring, bit switches, sampling gates, top-plate reset |
-| rstring, the string subDAC | 18.99 by 43.66 | 829 | 8 res_high_po segments with end dummies, 8:1 mux with cnv gating |
-| split DAC | | 3045 | |
+| cdac, the DAC core | 44.04 by 50.33 | 2216.3 | 6 by 6 MIM array with dummy ring, bit switches, sampling gates, top-plate reset |
+| rstring, the string subDAC | 18.99 by 43.66 | 829.1 | 8 res_high_po segments with end dummies, 8:1 mux with cnv gating |
+| bias | 22.80 by 15.16 | 345.7 | constant-gm mirror units of one size, start-up trickle pair, res_high_po degeneration |
+| preamp | 21.75 by 24.63 | 535.7 | pair and loads in common centroid with end dummies, seven tail units, MIM band limit |
+| latch | 18.80 by 14.03 | 263.8 | StrongARM with interdigitated pairs and dummies, shielded output tracks, buffers, SR latch |
+| phases | 22.05 by 6.87 | 151.4 | one row of gate columns: clock, trk, cnv and rst_top gates, delays, split drivers |
+| analog blocks together | | 4341.9 | |
+| sar_logic, the routed register's die | 42.80 by 42.80 | 1831.8 | |
 
-`signoff run signoff/cdac.toml` and `signoff run signoff/rstring.toml` find no DRC error and an
-LVS match for each, write a LEF view of each, and give the "alone" rows above on the extraction
-of each block by itself. The extracted top plate of the core couples 17.77, 8.97, 4.42, 2.29 and
-2.29 fF to the bottom plates of bits 6 to 3 and the termination (8:4.04:1.99:1.03:1.03), and
-7.64 fF to vss.
+`signoff run` finds no DRC error (antenna rules aside) and an LVS match for each analog block,
+writes a LEF view of each, and gives the "alone" rows above on the extractions. The extracted top
+plate of the core couples 17.77, 8.97, 4.42, 2.29 and 2.29 fF to the bottom plates of bits 6 to 3
+and the termination (8:4.04:1.99:1.03:1.03), and 7.64 fF to vss.
 
 ## Plots
 
@@ -166,8 +178,8 @@ above. Each says in its title that it is generated and from which run.
 
 ![DNL and INL of the worst sample at ss](datasheet_linearity.png)
 
-DNL and INL against code for the sample at ss with the largest DNL (sample 28 of 40, model). The
-step at the MSB (codes 63 to 64) is the largest.
+DNL and INL against code for the sample at ss with the largest DNL (sample 30 of 40, model). The
+step at the MSB (code 63, -0.077 LSB) is the largest.
 
 ![Spectrum of the near-Nyquist sine](datasheet_spectrum.png)
 
@@ -176,12 +188,14 @@ Spectrum of 1024 samples of a 509-cycle sine at tt (model, noise on).
 ![Top plate during one conversion](datasheet_transient.png)
 
 Top plate during the track of 1.195 V after a code of 0 and its conversion, at tt (converter with
-the DAC core and string extracted, from the convert bench). rst_top holds the top plate at vcm in track, and
+every analog block extracted, from the convert bench). rst_top holds the top plate at vcm in track, and
 each bit step then halves the distance to vcm.
 
 ![DAC core layout](cdac_layout.png)
 
 ![String subDAC layout](rstring_layout.png)
+
+![Comparator: bias, preamplifier and latch at one scale](comparator_layout.png)
 
 ![Register after routing](sar_logic_routed.png)
 
@@ -190,9 +204,10 @@ each bit step then halves the distance to vcm.
 - SNDR, DNL and INL on transistors: they come from the model alone, which the 16-input bench
   compares with the transistors code for code and by the top-plate residue near each threshold.
 - The latch's own noise, the sampled kT/C noise and any noise in transient simulation.
-- The layout of the comparator, the phases and the whole converter, so no converter area and no
-  extracted figure for those blocks. The register's netlist in the converter benches
-  is the synthesised one, without its clock tree.
+- The converter as one macro: the blocks are drawn one by one, so there is no converter area
+  beyond the sum of the blocks' areas, and the wires between blocks (top plate, bt, phase and bit
+  lines) carry estimated loads. The register's netlist in the converter benches is the
+  synthesised one, without its clock tree and without its routed wiring.
 - Supply and reference rejection, a reference source other than 50 Ohm, clock jitter, input
   frequencies other than the one sine, and metastability rates.
 - Mismatch at tt and ff for the linearity, which is judged at ss only, and process corners other
