@@ -117,8 +117,9 @@ and areas are the bounding boxes of the GDS, whose areas `signoff run` records i
 | sar_logic, the routed register's die | 42.80 by 42.80 | 1831.8 | `signoff/datsplice.toml` (flow) |
 
 The analog blocks take 4342 um2, 342 um2 over the aim of 4000 um2; the DAC core is half of it. The
-comparator's three cells take 1145 um2. The blocks are not yet placed as one macro, so the wires
-between them keep their estimated loads.
+comparator's three cells take 1145 um2. With the register's die the blocks add up to 6174 um2,
+under the aim of 6500 um2 for the assembled converter, before any wiring between them. The blocks
+are not yet placed as one macro, so the wires between them keep their estimated loads.
 
 The DAC core (`layout/cdac.tcl`) holds the 6 by 6 array of 4 by 4 um MIM units with its dummy ring
 (3317 um2 in its first drawing) and, in one strip under the array in bit order, the bit switches
@@ -330,12 +331,13 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 
 | run | time |
 |---|---|
-| `.ci/run` with an empty HOME on a clean clone of commit 9309d71: build, the five `signoff run`s side by side, tests | 1083 s wall (1060 s to the end of sign-off), 108 CPU minutes (user) |
-| convert bench with the extracted DAC, in that run, at tt, ss and ff | 634 s, 635 s and 611 s |
-| agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 532 s, 564 s and 534 s |
-| model bench, one sample at ss, in that run | 39 to 59 s |
-| convert bench alone at tt, `signoff sim signoff/datsplice.toml convert --corner tt`, the string as schematic (commit f5b80ba) and extracted (commit 53adc6e), both at once on an otherwise idle machine | 378 s and 372 s |
-| offset bench, one mismatch sample, in that run | 4 to 7 s |
+| `.ci/run` with an empty HOME on a clean clone of commit ed967fa: build, the five `signoff run`s side by side, tests | 1227 s wall (1200 s to the end of sign-off), 122 CPU minutes (user) |
+| convert bench with every analog block extracted, in that run, at tt, ss and ff | 650 s, 671 s and 639 s |
+| agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 578 s, 595 s and 558 s |
+| model bench, one sample at ss, in that run | 45 to 63 s |
+| offset bench, one mismatch sample, in that run | 5 to 9 s |
+| convert bench alone at tt, `signoff sim signoff/datsplice.toml convert --corner tt`, every analog block extracted (commit ed967fa), on an otherwise idle machine | 598 s wall, 598 s user |
+| the same with only the split DAC drawn and extracted (commit 53adc6e) | 372 s |
 
 The agree and convert benches dominate CI. Their corners run side by side, beside the 43 model runs,
 and the four small configurations run beside them. The times of single runs are read from their run
