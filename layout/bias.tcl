@@ -6,11 +6,6 @@ snap internal
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
 # DEVICES
 # A device is placed by the left edge of its diffusion and by the edge that faces its gate
 # contacts: n is an nfet with gates above its diffusion top, p a pfet with gates below its
@@ -203,12 +198,6 @@ via via1_wide [get MS4 gate] [get MS4 pad_y]
 draw_vias
 
 # PORTS
-proc port_label {index net layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $net c $layer
-    port make $index
-}
-
 port_label 1 vbp m1 [expr {$right - 0.4}] [expr {$vbp_bar - 0.115}] $right [expr {$vbp_bar + 0.115}]
 port_label 2 vdda m1 [expr {$right - 0.4}] [expr {$vdda_y - 0.24}] $right [expr {$vdda_y + 0.24}]
 port_label 3 vss m1 [expr {$right - 0.4}] [expr {$vss_y - 0.24}] $right [expr {$vss_y + 0.24}]

@@ -7,11 +7,6 @@ snap internal
 # DRAWING PRIMITIVES
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
 # A tap strip with its own metal1 rail over the contacts
 proc tap_rail {diff contact x1 x2 y} {
     tap_strip $diff $contact $x1 $x2 $y
@@ -250,7 +245,7 @@ proc staple {first second dy} {
     }
     vline li $x1 $from $y 0.17
     vline li $x2 $from $y 0.17
-    hline li $y $x1 $x2 0.2
+    hwire li $y $x1 $x2 0.2
 }
 
 # gate vertical from a device's pads to a channel bus, through to a partner's pads
@@ -328,9 +323,9 @@ foreach {bit origin p_fingers p_width n_widths g_fingers g_width drop} $slices {
     }
 
     # bottom plate from the band to both rows
-    hline m2 $track_y(bottom_p) [expr {min([strip Msample${bit}p 1], $drop)}] \
+    hwire m2 $track_y(bottom_p) [expr {min([strip Msample${bit}p 1], $drop)}] \
         [expr {max([strip Mref$bit [expr {$p_fingers == 1 ? 0 : $p_fingers - 1}]], $drop)}] 0.26
-    hline m2 $track_y(bottom_n) [expr {min([strip Mgnd$bit 1], $drop)}] \
+    hwire m2 $track_y(bottom_n) [expr {min([strip Mgnd$bit 1], $drop)}] \
         [expr {max([strip [lindex $samplers end] 1], $drop)}] 0.26
     vline m2 $drop [dict get $band_y $bottom] $track_y(bottom_p) 0.26
     via via2 $drop [dict get $band_y $bottom]
@@ -388,8 +383,8 @@ to_track Msampletn 0 $track_y(vin_n)
 set drop 41.2
 via via1 [strip Msampletp 1] $track_y(bottom_p)
 via via1 [strip Msampletn 1] $track_y(bottom_n)
-hline m2 $track_y(bottom_p) [strip Msampletp 1] $drop 0.26
-hline m2 $track_y(bottom_n) [strip Msampletn 1] $drop 0.26
+hwire m2 $track_y(bottom_p) [strip Msampletp 1] $drop 0.26
+hwire m2 $track_y(bottom_n) [strip Msampletn 1] $drop 0.26
 vline m2 $drop [dict get $band_y bt] $track_y(bottom_p) 0.26
 via via2 $drop [dict get $band_y bt]
 via via2 $drop $track_y(bottom_p)
@@ -455,13 +450,13 @@ set rst_b_y [expr {[get Mrstdummy pad_y] - 0.25}]
 set rst_top_y -5.15
 via via1 $rst_b_x -10.5
 vline m2 $rst_b_x -10.5 $rst_b_y 0.26
-hline m2 $rst_b_y $rst_b_x [gate Mrstdummy 0] 0.26
+hwire m2 $rst_b_y $rst_b_x [gate Mrstdummy 0] 0.26
 vline m1 [gate Mrstdummy 0] [get Mrstdummy pad_y] $rst_b_y 0.26
 via via1 [gate Mrstdummy 0] $rst_b_y
 set rst_top_x [gate Mrstinvp 0]
 via via1 $rst_top_x -9.7
 vline m2 $rst_top_x -9.7 $rst_top_y 0.26
-hline m2 $rst_top_y $rst_top_x [gate Mreset 0] 0.26
+hwire m2 $rst_top_y $rst_top_x [gate Mreset 0] 0.26
 set rst_top_via [expr {[get Mreset pad_y] - 0.25}]
 vline m2 [gate Mreset 0] $rst_top_y $rst_top_via 0.26
 vline m1 [gate Mreset 0] [get Mreset pad_y] $rst_top_via 0.26
@@ -489,14 +484,14 @@ for {set column 1} {$column <= 4} {incr column} {
 }
 foreach {net y} $band_y {
     set xs [lsort -real $band_x($net)]
-    hline m3 $y [lindex $xs 0] [lindex $xs end] 0.3
+    hwire m3 $y [lindex $xs 0] [lindex $xs end] 0.3
     set band_box($net) [list [expr {[lindex $xs end] - 0.6}] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]]
 }
 
 # ROW TRACKS AND BUSES
 foreach {net y} [list vin_p $track_y(vin_p) vref $track_y(vref) vin_n $track_y(vin_n)] {
     set xs [lsort -real $track_x($y)]
-    hline m2 $y [lindex $xs 0] [lindex $xs end] 0.26
+    hwire m2 $y [lindex $xs 0] [lindex $xs end] 0.26
     set track_box($net) [list [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.13}] [expr {[lindex $xs 0] + 0.5}] [expr {$y + 0.13}]]
 }
 # vin rows joined in metal3 beside the first sampling nfet
@@ -507,12 +502,12 @@ vline m3 $vin_link $track_y(vin_p) $track_y(vin_n) 0.3
 
 foreach net {smp_b cnv cnv_b smp} {
     set xs [lsort -real $bus_x($net)]
-    hline m2 $bus_y($net) [lindex $xs 0] [lindex $xs end] 0.26
+    hwire m2 $bus_y($net) [lindex $xs 0] [lindex $xs end] 0.26
     set bus_box($net) [list [expr {[lindex $xs 0] - 0.13}] [expr {$bus_y($net) - 0.13}] [expr {[lindex $xs 0] + 0.5}] [expr {$bus_y($net) + 0.13}]]
 }
 foreach bit {6 5 4 3} {
     set xs [lsort -real $bit_x($bit)]
-    hline m2 $bus_y(b) [lindex $xs 0] [lindex $xs end] 0.26
+    hwire m2 $bus_y(b) [lindex $xs 0] [lindex $xs end] 0.26
     set bus_box(b$bit) [list [expr {[lindex $xs 0] - 0.13}] [expr {$bus_y(b) - 0.13}] [expr {[lindex $xs end] + 0.13}] [expr {$bus_y(b) + 0.13}]]
 }
 
@@ -540,12 +535,6 @@ via via1 $frame_link $ptap_y
 draw_vias
 
 # PORTS
-proc port_label {net layer x1 y1 x2 y2 index} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $net c $layer
-    port make $index
-}
-
 set ports [list \
     top m4 [list [expr {$exit_x - 0.3}] -1.0 [expr {$exit_x + 0.3}] -0.4] \
     vin m2 $track_box(vin_p) \
@@ -564,7 +553,7 @@ set ports [list \
     vss m1 [list $row_left [expr {$ptap_y - 0.165}] [expr {$row_left + 1.0}] [expr {$ptap_y + 0.165}]]]
 set index 0
 foreach {net layer area} $ports {
-    port_label $net $layer {*}$area [incr index]
+    port_label [incr index] $net $layer {*}$area
 }
 
 # OUTPUT

@@ -6,11 +6,6 @@ snap internal
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
 # DEVICES
 # A kit MOSFET placed by the lower left corner of its diffusion, with its gate contacts on the
 # top or bottom side. Contacts without metal (gate_metal 0) leave a bare li pad, so that strip
@@ -405,13 +400,6 @@ via via1_tall $vdda_tie $vdda_y
 draw_vias
 
 # PORTS
-proc port_label {index net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $net c $layer
-    port make $index
-}
-
 port_label 1 inp m2 $cell_left [expr {$inp_y - 0.13}] [expr {$cell_left + 0.4}] [expr {$inp_y + 0.13}]
 port_label 2 inn m2 $cell_left [expr {$inn_y - 0.13}] [expr {$cell_left + 0.4}] [expr {$inn_y + 0.13}]
 port_label 3 lclk m3 -0.15 [expr {$cell_top - 0.4}] 0.15 $cell_top

@@ -6,11 +6,6 @@ snap internal
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
 # ROW
 # One row of gate columns between a vss rail at y = 0 and a vdda rail above. Every nfet ends
 # at n_top with its gate contact above, every pfet starts at p_bottom with its gate contact
@@ -111,7 +106,7 @@ proc gate_x {column} { return [expr {$::column_x($column) - 0.2}] }
 
 # drain of one column to the gate contact of the next at the input level
 proc link {from to} {
-    hline m1 $::input_y [right $from] [gate_x $to] 0.23
+    hwire m1 $::input_y [right $from] [gate_x $to] 0.23
     gate_contact $to $::input_y
 }
 
@@ -124,7 +119,7 @@ foreach column {clock1 clock2 lclk trk cnv_1 cnv_2 delay1 delay2 smp_pre smp_1 s
 # split drivers: gates joined in li at the nfet pads, drains at the input level
 foreach {first second} {cnv_1 cnv_2 smp_1 smp_2 smp_b_1 smp_b_2} {
     rect li $column_x($first) [expr {$n_top + 0.19}] $column_x($second) [expr {$n_top + 0.36}]
-    hline m1 $input_y [right $first] [right $second] 0.23
+    hwire m1 $input_y [right $first] [right $second] 0.23
 }
 
 # CNV_B
@@ -135,7 +130,7 @@ sources nand_late vdda
 drain nand_late
 rect m1 [expr {[right nand_trk] - 0.115}] [expr {$n_top - 0.3}] [expr {[left nand_late] + 0.115}] $n_top
 vline m1 [right nand_trk] [expr {$input_y - 0.115}] [expr {$p_bottom + 0.1}] 0.23
-hline m1 $input_y [right nand_trk] [right nand_late] 0.23
+hwire m1 $input_y [right nand_trk] [right nand_late] 0.23
 
 # RST_TOP
 # nor of cnv and trk_b: pfets stacked, nfets in parallel. The cnv nfet's drain rises to the
@@ -145,7 +140,7 @@ sources nor_trk vss
 drain nor_trk
 rect m1 [expr {[right nor_cnv] - 0.115}] $p_bottom [expr {[left nor_trk] + 0.115}] [expr {$p_bottom + 0.3}]
 vline m1 [right nor_cnv] [expr {$n_top - 0.1}] $riser_y 0.23
-hline m1 $riser_y [right nor_cnv] [right nor_trk] 0.23
+hwire m1 $riser_y [right nor_cnv] [right nor_trk] 0.23
 
 # CHAIN
 link clock1 clock2
@@ -162,13 +157,13 @@ link smp_b_2 cnv_delay1
 link cnv_delay1 cnv_delay2
 
 # trk_b from its inverter over the nand and cnv columns to the nor
-hline m2 $input_y [right trk] [gate_x nor_trk] 0.26
+hwire m2 $input_y [right trk] [gate_x nor_trk] 0.26
 via via1 [right trk] $input_y
 gate_contact nor_trk $input_y
 via via1 [gate_x nor_trk] $input_y
 
 # cnv_delay2 back to the nand's late input
-hline m3 $riser_y [gate_x nand_late] [right cnv_delay2] 0.3
+hwire m3 $riser_y [gate_x nand_late] [right cnv_delay2] 0.3
 foreach x [list [gate_x nand_late] [right cnv_delay2]] {
     via via1_tall $x $riser_y
     via via2 $x $riser_y
@@ -178,9 +173,9 @@ gate_contact nand_late $riser_y
 # RAILS
 set rail_left 0
 tap_strip psd psc [expr {$rail_left + 0.25}] [expr {$cell_right - 0.25}] 0
-hline m1 0 [expr {$rail_left + 0.24}] [expr {$cell_right - 0.24}] 0.48
+hwire m1 0 [expr {$rail_left + 0.24}] [expr {$cell_right - 0.24}] 0.48
 tap_strip nsd nsc [expr {$rail_left + 0.25}] [expr {$cell_right - 0.25}] $vdda_y
-hline m1 $vdda_y [expr {$rail_left + 0.24}] [expr {$cell_right - 0.24}] 0.48
+hwire m1 $vdda_y [expr {$rail_left + 0.24}] [expr {$cell_right - 0.24}] 0.48
 rect nwell $rail_left [expr {$p_bottom - 0.55}] $cell_right $cell_top
 
 # PORTS

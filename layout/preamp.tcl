@@ -6,11 +6,6 @@ snap internal
 
 source [file join [file dirname [info script]] primitives.tcl]
 
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
 # A tap strip standing from y1 to y2, centred on x
 proc tap_column {diff contact x y1 y2} {
     rect $diff [expr {$x - 0.205}] $y1 [expr {$x + 0.205}] $y2
@@ -326,12 +321,6 @@ via via2 $inn_x $inn_y
 draw_vias
 
 # PORTS
-proc port_label {index net layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $net c $layer
-    port make $index
-}
-
 port_label 1 inp m3 [expr {$inp_x - 0.15}] [expr {$cell_top - 0.4}] [expr {$inp_x + 0.15}] $cell_top
 port_label 2 inn m3 [expr {$inn_x - 0.15}] [expr {$cell_top - 0.4}] [expr {$inn_x + 0.15}] $cell_top
 port_label 3 outp m2 [expr {$cell_width - 0.4}] [expr {$outp_y - 0.13}] $cell_width [expr {$outp_y + 0.13}]

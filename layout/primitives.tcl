@@ -1,5 +1,5 @@
-# Drawing primitives shared by the layout scripts (cdac.tcl and rstring.tcl), which source this
-# file inside their error catch. Coordinates are in um.
+# Drawing primitives shared by the layout scripts (cdac, rstring, bias, preamp, latch and phases),
+# which source this file inside their error catch. Coordinates are in um.
 
 # um to Magic's internal 5 nm grid
 proc grid {value} {
@@ -16,6 +16,26 @@ proc rect {layer x1 y1 x2 y2} {
 proc vline {layer x y1 y2 width} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# A wire of the given width centred on y, from x1 to x2
+proc hline {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# A wire of the given width centred on y from the centre x1 to the centre x2, its ends reaching
+# half the width beyond them
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# A port on metal that the drawing has already placed over the area: its label and its index
+proc port_label {index net layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $net c $layer
+    port make $index
 }
 
 # A row of diffusion taps from x1 to x2 centred on y, contacted up to li and mcon

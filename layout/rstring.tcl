@@ -9,11 +9,6 @@ source [file join [file dirname [info script]] primitives.tcl]
 # A gate contact takes via1_wide, whose longer metal ends lie along the rows; other vias on
 # metal1 to metal2 are via1_tall.
 
-proc hline {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
 # STRING
 # Ten res_high_po units of one size in one row, all upright: a dummy at each end with both
 # heads on vss, and the eight segments between them. Segment k lies in column k.
@@ -245,13 +240,6 @@ foreach {tap end} {1 top 2 bottom 3 top 4 bottom 5 top 6 bottom 7 top} {
 draw_vias
 
 # PORTS
-proc port_label {index net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $net c $layer
-    port make $index
-}
-
 port_label 1 vref m1 [expr {[column_left 8] + 0.05}] $cell_bottom [expr {[column_left 8] + 0.64}] [expr {$cell_bottom + 0.4}]
 port_label 2 vss m2 [expr {$vss_x - 0.2}] $cell_bottom [expr {$vss_x + 0.2}] [expr {$cell_bottom + 0.4}]
 port_label 3 bt m2 [expr {$tg + 0.14}] $cell_bottom [expr {$tg + 0.4}] [expr {$cell_bottom + 0.4}]
