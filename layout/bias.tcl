@@ -202,14 +202,7 @@ port_label 1 vbp m1 [expr {$right - 0.4}] [expr {$vbp_bar - 0.115}] $right [expr
 port_label 2 vdda m1 [expr {$right - 0.4}] [expr {$vdda_y - 0.24}] $right [expr {$vdda_y + 0.24}]
 port_label 3 vss m1 [expr {$right - 0.4}] [expr {$vss_y - 0.24}] $right [expr {$vss_y + 0.24}]
 
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) / 200.0}]
-set height [expr {($ury - $lly) / 200.0}]
-puts [format "bias %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-
-gds write bias.gds
-lef write bias.lef
+write_cell bias
 
 } message]} {
     puts stderr "bias.tcl: $message"

@@ -557,13 +557,7 @@ foreach {net layer area} $ports {
 }
 
 # OUTPUT
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) / 200.0}]
-set height [expr {($ury - $lly) / 200.0}]
-puts [format "cdac core %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-gds write cdac.gds
-lef write cdac.lef
+write_cell cdac
 
 } message]} {
     puts stderr "cdac layout: $message"

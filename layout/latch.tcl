@@ -407,14 +407,7 @@ port_label 4 cmp m2 [expr {$cell_right - 0.4}] [expr {$cmp_y - 0.13}] $cell_righ
 port_label 5 vdda m1 -6.3 [expr {$vdda_y - 0.24}] -5.5 [expr {$vdda_y + 0.24}]
 port_label 6 vss m1 -6.3 [expr {$vss_y - 0.24}] -5.5 [expr {$vss_y + 0.24}]
 
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) / 200.0}]
-set height [expr {($ury - $lly) / 200.0}]
-puts [format "latch %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-
-gds write latch.gds
-lef write latch.lef
+write_cell latch
 
 } message]} {
     puts stderr "latch.tcl: $message"

@@ -219,14 +219,7 @@ port_label 7 lclk [right lclk] 0.26
 port_label 8 vdda $vdda_x 0.4
 port_label 9 vss $vss_x 0.4
 
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) / 200.0}]
-set height [expr {($ury - $lly) / 200.0}]
-puts [format "phases %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-
-gds write phases.gds
-lef write phases.lef
+write_cell phases
 
 } message]} {
     puts stderr "phases.tcl: $message"

@@ -329,14 +329,7 @@ port_label 5 vbp m2 0 [expr {$tail_pad - 0.13}] 0.4 [expr {$tail_pad + 0.13}]
 port_label 6 vdda m1 0 [expr {$vdda_y - 0.24}] 0.4 [expr {$vdda_y + 0.24}]
 port_label 7 vss m1 0 [expr {$vss_y - 0.24}] 0.4 [expr {$vss_y + 0.24}]
 
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) / 200.0}]
-set height [expr {($ury - $lly) / 200.0}]
-puts [format "preamp %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-
-gds write preamp.gds
-lef write preamp.lef
+write_cell preamp
 
 } message]} {
     puts stderr "preamp.tcl: $message"

@@ -79,3 +79,14 @@ proc draw_vias {} {
         }
     }
 }
+
+# Prints the top cell's size and writes NAME.gds and NAME.lef beside the script's working folder
+proc write_cell {name} {
+    select top cell
+    lassign [box values] llx lly urx ury
+    set width [expr {($urx - $llx) / 200.0}]
+    set height [expr {($ury - $lly) / 200.0}]
+    puts [format "%s %.2f x %.2f um, %.0f um2" $name $width $height [expr {$width * $height}]]
+    gds write $name.gds
+    lef write $name.lef
+}

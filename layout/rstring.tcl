@@ -252,14 +252,7 @@ for {set k 0} {$k < 8} {incr k} {
 port_label 12 cnv m2 [expr {$convert - 0.13}] [expr {$string_top - 0.4}] [expr {$convert + 0.13}] $string_top
 port_label 13 vdda m2 [expr {$vdda_x - 0.2}] [expr {$string_top - 0.4}] [expr {$vdda_x + 0.2}] $string_top
 
-select top cell
-lassign [box values] llx lly urx ury
-set width [expr {($urx - $llx) / 200.0}]
-set height [expr {($ury - $lly) / 200.0}]
-puts [format "rstring %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-
-gds write rstring.gds
-lef write rstring.lef
+write_cell rstring
 
 } message]} {
     puts stderr "rstring.tcl: $message"
