@@ -17,8 +17,9 @@ xlogic clk rst_n cmp trk b6 b5 b4 b3 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 * Estimated at 0.1 fF/um for met2 or met3 over field, with the lengths of a floor plan
 * that puts the DAC core beside the preamplifier and the register under both. Every analog
 * block is drawn, so the wiring inside the DAC core, the string, the bias, the preamplifier,
-* the latch and the phases comes from their extractions; the bias, preamplifier and latch
-* abut, so vbp, outp and outn carry no estimate. What stays is the wiring between blocks,
+* the latch and the phases comes from their extractions. The floor plan puts the bias, the
+* preamplifier and the latch side by side with their ports facing, so vbp, outp and outn are
+* the comparator's inner wires and carry no estimate. What stays is the wiring between blocks,
 * until the converter is drawn as one macro.
 * top: 60 um from the array's centre to the preamplifier gates
 cw_top top vss 6f
