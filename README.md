@@ -332,6 +332,7 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 | run | time |
 |---|---|
 | `.ci/run` with an empty HOME on a clean clone of commit ed967fa: build, the five `signoff run`s side by side, tests | 1227 s wall (1200 s to the end of sign-off), 122 CPU minutes (user) |
+| the same on commit bda6948, whose layout scripts share their wire, port and output primitives (every GDS and LEF unchanged), with the same figures | 1328 s wall (1302 s to the end of sign-off), 138 CPU minutes (user) |
 | convert bench with every analog block extracted, in that run, at tt, ss and ff | 650 s, 671 s and 639 s |
 | agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 578 s, 595 s and 558 s |
 | model bench, one sample at ss, in that run | 45 to 63 s |
