@@ -219,7 +219,8 @@ the plan's new sections on drawn blocks, benches, model checks and CI time with 
 limit files, without simulation. The findings on the drawing are covered as each block is drawn;
 until then each stands in the pending list, as said in its row. A review of the bench repairs then
 read the repaired track deck, the agree-ideal record and the noise text; its five findings follow
-the noise row, and the last row was found while the redrawn core was landed.
+the noise row, the next row was found while the redrawn core was landed, and the last after the
+converter was signed off.
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +401,11 @@ the noise row, and the last row was found while the redrawn core was landed.
        commit 7312550: sigma 0.352, 0.363 and 0.346 LSB and mean -0.038, -0.037 and -0.039 LSB at
        tt, ss and ff, against 0.359, 0.369 and 0.353 and -0.024, +0.021 and -0.099 LSB in the
        sign-off run below (design note "The offset bench kept the first drawing's reset group").
+   * - The power rows simulate the register on cell netlists without junction areas or wiring,
+       so its vddd share and the total read low.
+     - minor
+     - The power rows and the datasheet's Not measured say so.
+     - The README and datasheet.
 
 The sign-off run behind these figures is ``.ci/run`` with an empty HOME on a clean clone of commit
 9309d71, which runs the five configurations side by side (datsplice, cdac and rstring SIGNOFF PASS,

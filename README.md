@@ -38,13 +38,13 @@ Every analog block is drawn, and every bench of `signoff/datsplice.toml` simulat
 of the drawn blocks it holds: the DAC core (cdac), the string subDAC (rstring), the bias, the
 preamplifier, the latch and the phases. The source column says what was simulated: "extracted" is
 the converter or bench with those extractions, the register's gate netlist and the kit's standard
-cells from their SPICE netlists, and estimated loads only on the wires between blocks
-(`netlist/datsplice.spice`); "extracted core", "extracted string", "extracted comparator" and
-"extracted phases and core" are one block's extraction in its own configuration; "model" is the
-real-number SystemVerilog model (`model/`), whose parameters come from block runs of the same corner
-and sample on the extracted blocks. signoff's table says "met on the schematic" for most of these
-rows, because the register and the kit's standard cells are simulated from netlists that have no
-layout here; no analog block in them is a schematic.
+cells from their SPICE netlists, which carry no junction areas or wiring, and estimated loads only
+on the wires between blocks (`netlist/datsplice.spice`); "extracted core", "extracted string",
+"extracted comparator" and "extracted phases and core" are one block's extraction in its own
+configuration; "model" is the real-number SystemVerilog model (`model/`), whose parameters come
+from block runs of the same corner and sample on the extracted blocks. signoff's table says "met on
+the schematic" for most of these rows, because the register and the kit's standard cells are
+simulated from netlists that have no layout here; no analog block in them is a schematic.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -54,8 +54,8 @@ layout here; no analog block in them is a schematic.
 | the same at ff with 1.62 V, and at ss with 85 C (mV) | at most 2.3 | | 0.677 (85 C) | 0.583 (1.62 V) | extracted | met |
 | sampled-input error after a 0 to 1.2 V step that moves all 16 units (mV) | at most 2.3 | 0.007 | 0.632 | 0.001 | extracted | met |
 | largest code error of the 16 inputs (LSB) | at most 1 | 0 | 0 | 0 | extracted | met |
-| power from vdda, vddd and vref (uW) | at most 150, tt | 69.3 | 53.8 | 97.8 | extracted | met |
-| of which vddd, the register (uW) | | 17.6 | 13.5 | 25.0 | extracted | |
+| power from vdda, vddd and vref, register cells without junction areas or wiring, so low (uW) | at most 150, tt | 69.3 | 53.8 | 97.8 | extracted | met |
+| of which vddd, the register, the same, low (uW) | | 17.6 | 13.5 | 25.0 | extracted | |
 | of which vref (uW) | | 12.2 | 11.6 | 13.1 | extracted | |
 | bias start-up after the supply ramp (us) | at most 2 | 0.028 | 0.143 | 0 | extracted | met |
 | final preamplifier tail current (uA) | 5 to 20 | 9.99 | 7.75 | 13.88 | extracted | met |

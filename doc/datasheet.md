@@ -78,10 +78,11 @@ ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 85 C, resistors 
 low). The source column says what was simulated. Every analog block is drawn: "extracted" is the
 converter, or a bench of its blocks, with the DAC core, the string subDAC, the bias, the
 preamplifier, the latch and the phases extracted from their Magic layouts, the register's gate
-netlist and the kit's standard cells from their SPICE netlists, and estimated loads only on the
-wires between blocks. "Extracted core", "extracted string", "extracted comparator" and "extracted
-phases and core" are blocks' extractions in their own configurations (`signoff run
-signoff/cdac.toml`, `rstring.toml`, `comparator.toml` and `phases.toml`, in the same CI run).
+netlist and the kit's standard cells from their SPICE netlists, which carry no junction areas or
+wiring, and estimated loads only on the wires between blocks. "Extracted core", "extracted
+string", "extracted comparator" and "extracted phases and core" are blocks' extractions in their
+own configurations (`signoff run signoff/cdac.toml`, `rstring.toml`, `comparator.toml` and
+`phases.toml`, in the same CI run).
 "Model" is the real-number SystemVerilog model, whose weights, taps, offset, noise and sampling lag
 come from block runs of the same corner and sample on the extracted blocks.
 
@@ -104,9 +105,9 @@ come from block runs of the same corner and sample on the extracted blocks.
 | gain error of the transfer (%) | | -0.036 | -0.036 | -0.041 | model |
 | comparator input noise, estimate from .noise without the latch's own noise (mV rms) | | 0.296 | 0.284 | 0.321 | extracted |
 | the same referred to vin (LSB rms) | | 0.037 | 0.035 | 0.042 | extracted |
-| power, all supplies (uW) | at most 150 at tt | 69.3 | 53.8 | 97.8 | extracted |
+| power from vdda, vddd and vref, register cells without junction areas or wiring, so low (uW) | at most 150 at tt | 69.3 | 53.8 | 97.8 | extracted |
 | of which vdda (uW) | | 39.5 | 28.8 | 59.8 | extracted |
-| of which vddd, the register (uW) | | 17.6 | 13.5 | 25.0 | extracted |
+| of which vddd, the register, the same, low (uW) | | 17.6 | 13.5 | 25.0 | extracted |
 | of which vref (uW) | | 12.2 | 11.6 | 13.1 | extracted |
 | comparator resolve time for 1 mV after 100 mV (ns) | at most 10 | 3.62 | 5.56 | 2.61 | extracted |
 | DAC top-plate error 16 ns after a bit switch (mV) | at most 2.3 | 0.438 | 0.553 | 0.588 | extracted |
@@ -208,6 +209,8 @@ each bit step then halves the distance to vcm.
   beyond the sum of the blocks' areas, and the wires between blocks (top plate, bt, phase and bit
   lines) carry estimated loads. The register's netlist in the converter benches is the
   synthesised one, without its clock tree and without its routed wiring.
+- The register's power with its cells' junction areas and wiring. The power rows leave both out,
+  so the vddd share and the total read low.
 - Supply and reference rejection, a reference source other than 50 Ohm, clock jitter, input
   frequencies other than the one sine, and metastability rates.
 - Mismatch at tt and ff for the linearity, which is judged at ss only, and process corners other
