@@ -244,7 +244,9 @@ settle; the register keeps the safer order. The track bench still loads its far-
 case than the converter sees.
 
 The sign-off verdict is SIGNOFF PASS for datsplice.toml, cdac.toml, rstring.toml, comparator.toml
-and phases.toml, and `signoff/pending` is empty.
+and phases.toml. converter.toml, which holds the locked convert row for the converter drawn as one
+macro, ends SIGNOFF OPEN: the macro is not drawn yet, and `signoff/pending` lists that row and the
+macro's layout.
 
 ## Ports
 
@@ -306,7 +308,9 @@ planted layout fault. `signoff run signoff/rstring.toml` checks the drawn string
 with the string_settle deck on its extraction. `signoff run signoff/comparator.toml` checks the bias,
 preamplifier and latch likewise, with the comparator deck on their extractions, and `signoff run
 signoff/phases.toml` checks the phases and the DAC core, with the sampling deck on their extractions.
-`.ci/run` builds from source, runs the five configurations side by side, each in its own
+`signoff run signoff/converter.toml` holds the locked convert row for the converter drawn as one
+macro; the macro and its bench are not built yet, so it ends SIGNOFF OPEN with that row pending.
+`.ci/run` builds from source, runs the six configurations side by side, each in its own
 build/signoff/NAME, prints the pending list, runs the tests and prints its wall and CPU time.
 
 Other targets:
