@@ -337,7 +337,9 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 |---|---|
 | `.ci/run` with an empty HOME on a clean clone of commit ed967fa: build, the five `signoff run`s side by side, tests | 1227 s wall (1200 s to the end of sign-off), 122 CPU minutes (user) |
 | the same on commit bda6948, whose layout scripts share their wire, port and output primitives (every GDS and LEF unchanged), with the same figures | 1328 s wall (1302 s to the end of sign-off), 138 CPU minutes (user) |
-| convert bench with every analog block extracted, in that run, at tt, ss and ff | 650 s, 671 s and 639 s |
+| the same on commit 5bc2fba, six `signoff run`s (the converter's has no bench yet and takes 0 s), with the same figures, on a slower 8-core machine | 2491 s wall (2451 s to the end of sign-off), 247 CPU minutes (user) |
+| convert bench alone at tt, `signoff sim signoff/datsplice.toml convert --corner tt`, on that slower machine after that run (commit 5bc2fba) | 1263 s wall, 1263 s user |
+| convert bench with every analog block extracted, in the run of commit bda6948, at tt, ss and ff | 650 s, 671 s and 639 s |
 | agree bench (block runs, convert deck and model), in that run, at tt, ss and ff | 578 s, 595 s and 558 s |
 | model bench, one sample at ss, in that run | 45 to 63 s |
 | offset bench, one mismatch sample, in that run | 5 to 9 s |
@@ -345,5 +347,9 @@ Measured on this project's 8-core machine with one thread per ngspice run.
 | the same with only the split DAC drawn and extracted (commit 53adc6e) | 372 s |
 
 The agree and convert benches dominate CI. Their corners run side by side, beside the 43 model runs,
-and the four small configurations run beside them. The times of single runs are read from their run
+and the five small configurations run beside them. The times of single runs are read from their run
 folders and include the load of the whole run.
+
+The run of commit 5bc2fba missed the CI budget of 30 minutes and 180 CPU minutes. It did the same
+work as the run of bda6948, but on a machine where the convert bench alone at tt took 1263 s against
+598 s, so every run took about twice as long. The miss stands in `signoff/pending`.
