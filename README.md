@@ -244,9 +244,8 @@ settle; the register keeps the safer order. The track bench still loads its far-
 case than the converter sees.
 
 The sign-off verdict is SIGNOFF PASS for datsplice.toml, cdac.toml, rstring.toml, comparator.toml
-and phases.toml. converter.toml, which holds the locked convert row for the converter drawn as one
-macro, ends SIGNOFF OPEN: the macro is not drawn yet, and `signoff/pending` lists that row and the
-macro's layout.
+and phases.toml, and SIGNOFF OPEN for converter.toml, whose convert row and macro layout stand in
+`signoff/pending`.
 
 ## Ports
 
